@@ -1,0 +1,71 @@
+Sasqlo direction of rotation from skewed and inverted seeds
+.include $ROOT/circuits/qvco_core.sp
+.include $ROOT/circuits/sasqlo.sp
+.include $ROOT/benches/mixer_load.sp
+.include $ROOT/benches/nominal.inc
+
+* MACRO AND ITS LOADS
+Xdut vdd 0 vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok sasqlo
+Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
+Rmid mid mid_src 2k
+Vmid mid_src 0 {vdd/2}
+Xok amp_ok_buf amp_ok vdd_logic 0 sg13g2_buf_1
+Vlogic vdd_logic 0 {vdd}
+
+* SUPPLY AND STATIC PINS
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Vtune tune_src 0 {nominal_tune}
+Rtune tune_src vtune 1k
+Vband0 band0_src 0 {vdd*nominal_band0}
+Rband0 band0_src band0 1k
+Vband1 band1_src 0 {vdd*nominal_band1}
+Rband1 band1_src band1 1k
+Vbias_en bias_en_src 0 {vdd}
+Rbias_en bias_en_src bias_en 1k
+
+* CORE ENABLE THROUGH A STANDARD CELL
+Ven enable_src 0 pulse(0 {vdd} {enable_at} 100p 100p 1 2)
+Xen core_en enable_src vdd_logic 0 sg13g2_buf_4
+
+* SEEDS
+* 2.4 fF puts close to 1 mV across a tank when its source steps by vdd.
+.param enable_at=20n quarter_period=102.5p q_quarters=0 q_sign=1
+Vseed_i seed_i 0 pulse(0 {vdd} {enable_at} 20p 20p 1 2)
+Cseed_i seed_i xdut.ip 2.4f
+Vseed_qp seed_qp 0 pulse(0 {vdd*(q_sign>0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
+Cseed_qp seed_qp xdut.qp 2.4f
+Vseed_qn seed_qn 0 pulse(0 {vdd*(q_sign<0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
+Cseed_qn seed_qn xdut.qn 2.4f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* Q seed inverted
+alterparam q_sign = -1
+alterparam q_quarters = 0
+reset
+save lo_ip lo_in lo_qp lo_qn
+tran 5p 250n 210n 5p
+wrdata rotation_inverted.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+destroy all
+
+* Q seed a quarter period early
+alterparam q_sign = 1
+alterparam q_quarters = -1
+reset
+save lo_ip lo_in lo_qp lo_qn
+tran 5p 250n 210n 5p
+wrdata rotation_early.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+destroy all
+
+* Q seed a quarter period late
+alterparam q_quarters = 1
+reset
+save lo_ip lo_in lo_qp lo_qn
+tran 5p 250n 210n 5p
+wrdata rotation_late.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+.endc
+.end

@@ -1,0 +1,66 @@
+Sasqlo tuning range and buffer swing over bands and vtune
+.include $ROOT/circuits/qvco_core.sp
+.include $ROOT/circuits/sasqlo.sp
+.include $ROOT/benches/mixer_load.sp
+
+* MACRO AND ITS LOADS
+Xdut vdd 0 vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok sasqlo
+Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
+Rmid mid mid_src 2k
+Vmid mid_src 0 {vdd/2}
+Xok amp_ok_buf amp_ok vdd 0 sg13g2_buf_1
+
+* SUPPLY AND STATIC PINS
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Vtune tune_src 0 {tune_volts}
+Rtune tune_src vtune 1k
+Vband0 band0_src 0 {vdd*band0_on}
+Rband0 band0_src band0 1k
+Vband1 band1_src 0 {vdd*band1_on}
+Rband1 band1_src band1 1k
+Vbias_en bias_en_src 0 {vdd}
+Rbias_en bias_en_src bias_en 1k
+Vcore_en core_en_src 0 {vdd*core_on}
+Rcore_en core_en_src core_en 1k
+.param tune_volts=0.6 band0_on=0 band1_on=0 core_on=1
+
+* TANK PROBE FOR RESONANCE
+Iac_i xdut.in xdut.ip dc 0 ac 1
+Iac_q xdut.qn xdut.qp dc 0 ac 0
+
+* SEED
+.ic v(xdut.ip)={vdd+0.0005} v(xdut.in)={vdd-0.0005} v(xdut.qp)={vdd+0.0005} v(xdut.qn)={vdd-0.0005}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn
+
+foreach band 0 1 2 3
+  let bit0 = $band % 2
+  let bit1 = floor($band / 2)
+  alterparam band0_on = $&bit0
+  alterparam band1_on = $&bit1
+  foreach vt 0.2 1.0
+    alterparam tune_volts = $vt
+
+    * tank resonance with the cores held off
+    alterparam core_on = 0
+    reset
+    ac lin 281 1.8g 3.2g
+    let zdiff = mag(v(xdut.ip) - v(xdut.in))
+    wrdata res_b{$band}_v{$vt}.dat zdiff
+    destroy all
+
+    * steady state from the seed
+    alterparam core_on = 1
+    reset
+    tran 5p 220n 150n 5p
+    wrdata tune_b{$band}_v{$vt}.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,56 @@
+Sasqlo wake-up from power-down through the sequencer
+.include $ROOT/circuits/qvco_core.sp
+.include $ROOT/circuits/sasqlo.sp
+.include $ROOT/benches/mixer_load.sp
+.include $ROOT/benches/nominal.inc
+.include $ROOT/benches/seq_cosim.inc
+
+* MACRO AND ITS LOADS
+Xdut vdd 0 vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok sasqlo
+Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
+Rmid mid mid_src 2k
+Vmid mid_src 0 {vdd/2}
+
+* SEQUENCER
+Xseq clk_ref rst_n pd amp_ok bias_en core_en ready timeout vdd 0 seq_cosim
+
+* SUPPLY AND STATIC PINS
+* The supply ramps up from zero with pd held high, and the run starts from that power-on state.
+* An operating point of the powered-down macro with the co-simulated sequencer does not converge
+* at slow_cold.
+Vdd vdd_src 0 pwl(0 0 20n {vdd})
+Rdd vdd_src vdd 0.5
+Vtune tune_src 0 {nominal_tune}
+Rtune tune_src vtune 1k
+Vband0 band0_src 0 {vdd*nominal_band0}
+Rband0 band0_src band0 1k
+Vband1 band1_src 0 {vdd*nominal_band1}
+Rband1 band1_src band1 1k
+
+* REFERENCE CLOCK AND CONTROL
+* pd crosses mid-rail at 94.25 ns, 0.25 ns after the third clk_ref edge, the slowest phase for its
+* synchroniser.
+Vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
+Rclk clk_src clk_ref 50
+Vrst rst_src 0 {vdd}
+Rrst rst_src rst_n 1k
+Vpd pd_src 0 pwl(0 {vdd} 94n {vdd} 94.5n 0)
+Rpd pd_src pd 1k
+
+* SEEDS
+* A copy of core_en steps each tank's positive node through 2.4 fF, close to 1 mV across the tank.
+Xcopy core_en_copy core_en vdd 0 sg13g2_buf_1
+Cseed_i core_en_copy xdut.ip 2.4f
+Cseed_q core_en_copy xdut.qp 2.4f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn pd core_en ready timeout
+
+* d_cosim with Icarus runs a single analysis in each ngspice process.
+tran 8p 1.25u 0 8p uic
+wrdata wake_run.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(pd) v(core_en) v(ready) v(timeout)
+.endc
+.end

@@ -1,0 +1,61 @@
+.subckt bias_gen bias_en vb_core vb_buf vb_det vdd vss
+
+* ENABLE INVERTER
+XMen_p bias_en_b bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; logic drive only
+XMen_n bias_en_b bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic drive only
+
+* BETA MULTIPLIER
+XMn1 vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ; long for matching
+XMn2 vbp vbn src vss sg13_lv_nmos w=16u l=1u ng=4 ; K = 4
+* Switches below Rs and Rref (XMrun_src, XMrun_ref) open the leakage paths of
+* XMn2 and XMfollow in power-down, which would otherwise take most of its budget.
+XRs src src_low vss rppd w=1u l=9.7u b=0 ; 50 uA at typical
+XMrun_src src_low bias_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; under 3% of Rs
+XMp1 vbn vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; low overdrive for 1.08 V
+XMp2 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; as XMp1
+
+* START-UP
+* The sense pull-up and the kick device both follow the level of bias_en, so a
+* reference clamped off in power-down draws no start-up current.
+XMsense_p sense bias_en_b vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ; weak pull-up
+XMsense_n sense vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; overpowers the pull-up
+XMsense_off sense bias_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; switch
+XMkick vbp sense vbn vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; small kick
+
+
+
+* VGS OVER R REFERENCE
+* The sense device sits in weak inversion, where its gate voltage barely moves
+* over the corners, so vb_buf and vb_det carry that voltage over an rppd.
+XMp_fold fold vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; half the reference current
+XMvgs fold gate_ref vss vss sg13_lv_nmos w=10u l=1u ng=2 ; weak inversion
+XMfollow vpr fold gate_ref vss sg13_lv_nmos w=40u l=0.5u ng=8 ; low VGS for 1.08 V
+XCfold fold vss cap_cmim w=18u l=18u ; dominant pole of the follower loop
+XRref gate_ref ref_low vss rppd w=1u l=26.5u b=0 ; 50 uA at typical
+XMrun_ref ref_low bias_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; under 1% of Rref
+XMpr vpr vpr vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; headroom for XMfollow
+
+* CORE BIAS
+* The cores take the VGS-over-R current too. A constant-gm current falls to 0.6 of its typical
+* value at slow_cold, which left the tank swing and so the buffer swing short there.
+XMp_core vb_core vpr vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; 1:1 with XMpr
+XMcore_diode vb_core vb_core vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; core tails mirror this
+
+* BUFFER AND DETECTOR BIAS
+* The buffer tails are short because SG13G2's short nmos leaks least at 85 C,
+* and each diode matches its tails in length.
+XMp_buf vb_buf vpr vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; 1:1 with XMpr
+XMbuf_diode vb_buf vb_buf vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; tail length, 1:37
+XMp_det vb_det vpr vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; 1:1 with XMpr
+XMdet_diode vb_det vb_det vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as XMbuf_diode
+
+* POWER-DOWN CLAMPS
+XMoff_vbp vbp bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; clamp
+XMoff_vpr vpr bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; clamp
+XMoff_vbn vbn bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
+XMoff_fold fold bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
+XMoff_core vb_core bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
+XMoff_buf vb_buf bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
+XMoff_det vb_det bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
+
+.ends bias_gen

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases by hand from the plan and the kit's model files. A second reading of the plan added one case on
+the direction of rotation. Each finding is listed below with its fix and the bench or row that covers it
+now. Rows, benches and figures are those of ``signoff/sasqlo.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The coupled pair oscillates about m/(2Q), some 2.4%, away from its tank's resonance, so a tank
+       tuned to 2.44 GHz runs near 2.50 or 2.38 GHz and the nominal setting misses the band.
+     - serious
+     - The tank is sized for the oscillation frequency. ``tune`` and ``quad`` print the loaded tank's
+       resonance (``res_*_ghz``) beside the oscillation frequency.
+     - ``quad`` and ``tune`` at every corner; rows function_typical, tuning_low, tuning_high
+   * - 2
+     - A band0 step of 3.8% leaves almost no overlap between bands of 4% coverage, and a corner shift
+       opens a hole.
+     - serious
+     - Each band covers at least 5.1% between vtune 0.2 and 1.0 V. ``tune`` prints each band's
+       coverage (``coverage_b*_pct``).
+     - ``tune`` at every corner; rows tuning_low, tuning_high
+   * - 3
+     - A switched-bias tail averages 1.5 to 3 times its zero-swing current, so a mirror set for the
+       running current overshoots the budget, and one set at half starves start-up at slow_cold.
+     - serious
+     - The current is budgeted at the running average and start-up at the zero-swing current. ``quad``
+       prints both for each core (``tail_zero_swing_*_ma``, ``tail_running_*_ma``).
+     - ``quad``; rows active_current, wakeup
+   * - 4
+     - A tail gated by its own tank weakens the coupling that it carries, so the effective m falls
+       towards 0.3 and the phase error grows with tank mismatch.
+     - serious
+     - The effective m is taken from the measured frequency offset and the loaded Q
+       (``coupling_m`` in ``quad``).
+     - ``quad``; row phase_error. The run with 0.25% extra capacitance on the I tank is not built yet
+       and is listed as pending.
+   * - 5
+     - A detector on the I outputs alone loads them by 8 to 15 fF more than Q, worth 1.4 to 2.7 degrees
+       of systematic error.
+     - serious
+     - The detector rectifies all four buffer outputs with identical devices and needs both phases.
+     - ``quad`` at typical with no mismatch, then 20 samples; row phase_error
+   * - 6
+     - A 1 mV seed at t = 0 in ``wake`` decays long before ``core_en`` rises, so start-up would come
+       from round-off.
+     - serious
+     - ``wake`` injects the seed at the ``core_en`` edge through small bench capacitors driven by a copy
+       of ``core_en``, and prints each tank's difference 1 ns after the edge. ``tune`` and ``quad`` solve
+       the operating point with the seed as an initial condition.
+     - ``wake`` (``seed_i_mv``, ``seed_q_mv``); ``rotation`` with the Q seed inverted; rows wakeup,
+       function, rotation_q_inverted
+   * - 7
+     - A strong-inversion beta-multiplier current halves at slow_cold, so a buffer biased from it
+       swings only 0.32 to 0.39 V.
+     - serious
+     - The cores keep a constant-gm current. The buffers and detector take a reference voltage over
+       rppd matched to their loads. The swing target at slow_cold is 0.5 V.
+     - ``tune`` at slow_cold; ``bias`` printing the reference current; row swing
+   * - 8
+     - The start-up path sees the clamped zero-current state in power-down as a reason to start and
+       drives microamperes into the clamp.
+     - serious
+     - The start-up path and its sense branch are switched off by the level of ``bias_en``.
+     - ``pd`` at fast_hot; the supply ramps of ``bias``; rows powerdown_current, bias_startup
+   * - 9
+     - ``rst_n`` and ``pd`` cleared only some flops, so ``wake_cycles`` was unknown after reset and a
+       ``pd`` pulse in mid-count left the counter short.
+     - minor
+     - ``rst_n`` clears every flop, and ``pd`` clears the state, the counter and both synchronisers.
+     - The logic bench with its reset test is not built yet and is listed as pending (rows
+       sequencer_reset, sequencer_bench).
+   * - 10
+     - The CPU estimate left out ``tune`` and ``model``.
+     - minor
+     - The plan carries the full estimate and aims at 30 minutes.
+     - The CI log prints each bench run's wall time.
+   * - 11
+     - Both rotations (Q = +jI and Q = -jI) can oscillate. Seeds applied at the same instant hold both
+       equally, so an inverted seed cannot reveal a start in the wrong rotation, and a Q seed a quarter
+       period early or late could start the slower mode ahead and keep it.
+     - serious
+     - ``rotation`` seeds the Q tank a quarter period before and after the I tank, and with the Q
+       seed inverted. Each run must end with I leading.
+     - ``rotation`` at every corner; rows rotation_q_early, rotation_q_late, rotation_q_inverted

@@ -1,0 +1,203 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .meter import (MeasurementError, amplitude, crossings, envelope, frequency, lead_deg, read_waveforms,
+                    settle_time, worst)
+
+BANDS = range(4)
+TUNE_POINTS = ("0.2", "1.0")
+CENTRE_GHZ = 2.44
+STEADY_WINDOW = 40e-9
+SETTLE_WINDOW = (1.1e-6, 1.2e-6)
+SETTLE_TOLERANCE = 0.1
+SEED_DELAY = 1e-9
+SEED_WINDOW = 0.41e-9
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def pair(wave, positive, negative):
+    return wave[f"v({positive})"], wave[f"v({negative})"]
+
+
+def resonance(path):
+    """Peak of the tank's differential impedance, and its loaded Q from the half-power width."""
+    sweep = read_waveforms(path, scale="frequency")
+    frequency_hz, impedance = sweep["frequency"], sweep["zdiff"]
+    peak = int(np.argmax(impedance))
+    if peak in (0, len(impedance) - 1):
+        raise MeasurementError(f"{path.name}: the impedance peaks at the edge of the sweep")
+    left, centre, right = np.log(impedance[peak - 1:peak + 2])
+    offset = 0.5 * (left - right) / (left - 2 * centre + right)
+    step = frequency_hz[peak + 1] - frequency_hz[peak]
+    peak_hz = frequency_hz[peak] + offset * step
+
+    # half-power points by interpolation on each side
+    half = impedance[peak] / np.sqrt(2)
+    below = np.nonzero(impedance[:peak] < half)[0]
+    above = np.nonzero(impedance[peak:] < half)[0]
+    if not len(below) or not len(above):
+        raise MeasurementError(f"{path.name}: the sweep does not hold the half-power points")
+    low_index, high_index = below[-1], peak + above[0]
+    low_hz = np.interp(half, impedance[low_index:low_index + 2], frequency_hz[low_index:low_index + 2])
+    high_hz = np.interp(half, impedance[high_index - 1:high_index + 1][::-1], frequency_hz[high_index - 1:high_index + 1][::-1])
+    return peak_hz, peak_hz / (high_hz - low_hz)
+
+
+def span_around(intervals, centre):
+    """Edges of the continuous span, merged from overlapping intervals, that holds the centre.
+
+    Where no interval holds the centre, the edges of the gap around it are given instead, low above high,
+    so that both tuning rows fail."""
+    merged = []
+    for low, high in sorted(intervals):
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    for low, high in merged:
+        if low <= centre <= high:
+            return low, high
+    below = [high for low, high in merged if high < centre]
+    above = [low for low, high in merged if low > centre]
+    return (min(above) if above else centre), (max(below) if below else centre)
+
+
+def tune():
+    folder = run_folder()
+    intervals, swings = [], []
+    for band in BANDS:
+        ends = []
+        for point in TUNE_POINTS:
+            wave = read_waveforms(folder / f"tune_b{band}_v{point}.dat")
+            time = wave["time"]
+            tank_p, tank_n = pair(wave, "xdut.ip", "xdut.in")
+            lo_i = pair(wave, "lo_ip", "lo_in")
+            lo_q = pair(wave, "lo_qp", "lo_qn")
+            frequency_ghz = frequency(time, tank_p - tank_n) / 1e9
+            resonance_hz, _ = resonance(folder / f"res_b{band}_v{point}.dat")
+            tag = f"b{band}_v{point.replace('.', 'p')}"
+            emit(f"freq_{tag}_ghz", frequency_ghz)
+            emit(f"res_{tag}_ghz", resonance_hz / 1e9)
+            emit(f"lead_{tag}_deg", lead_deg(time, lo_i[0] - lo_i[1], lo_q[0] - lo_q[1]))
+            for name, (positive, negative) in (("i", lo_i), ("q", lo_q)):
+                swing = amplitude(time, positive, negative) * 1e3
+                emit(f"swing_{name}_{tag}_mv", swing)
+                swings.append(swing)
+            ends.append(frequency_ghz)
+        intervals.append((min(ends), max(ends)))
+        emit(f"coverage_b{band}_pct", 100 * (max(ends) - min(ends)) / np.mean(ends))
+    low, high = span_around(intervals, CENTRE_GHZ)
+    emit("low_edge_ghz", low)
+    emit("high_edge_ghz", high)
+    emit("swing_mv", worst(swings, "min"))
+
+
+def quad():
+    folder = run_folder()
+    resonance_hz, loaded_q = resonance(folder / "quad_res.dat")
+    wave = read_waveforms(folder / "quad_run.dat")
+    time = wave["time"]
+    window = time >= time[-1] - STEADY_WINDOW
+    steady = time[window]
+    lo_ip, lo_in = (signal[window] for signal in pair(wave, "lo_ip", "lo_in"))
+    lo_qp, lo_qn = (signal[window] for signal in pair(wave, "lo_qp", "lo_qn"))
+    tank_i = np.subtract(*pair(wave, "xdut.ip", "xdut.in"))[window]
+    tank_q = np.subtract(*pair(wave, "xdut.qp", "xdut.qn"))[window]
+
+    oscillation_hz = frequency(steady, tank_i)
+    lead = lead_deg(steady, lo_ip - lo_in, lo_qp - lo_qn)
+    emit("freq_ghz", oscillation_hz / 1e9)
+    emit("res_ghz", resonance_hz / 1e9)
+    emit("loaded_q", loaded_q)
+    emit("coupling_m", 2 * loaded_q * abs(oscillation_hz - resonance_hz) / oscillation_hz)
+    emit("lead_deg", lead)
+    emit("tank_lead_deg", lead_deg(steady, tank_i, tank_q))
+    emit("phase_error_deg", abs(lead - 90))
+    emit("swing_i_mv", amplitude(steady, lo_ip, lo_in) * 1e3)
+    emit("swing_q_mv", amplitude(steady, lo_qp, lo_qn) * 1e3)
+    emit("idd_ma", mean_over(steady, wave["idd"][window]) * 1e3)
+    for core in ("i", "q"):
+        current = wave[f"core_{core}"]
+        emit(f"tail_running_{core}_ma", mean_over(steady, current[window]) * 1e3)
+
+
+def rotation():
+    folder = run_folder()
+    for case in ("inverted", "early", "late"):
+        wave = read_waveforms(folder / f"rotation_{case}.dat")
+        time = wave["time"]
+        lo_ip, lo_in = pair(wave, "lo_ip", "lo_in")
+        lo_qp, lo_qn = pair(wave, "lo_qp", "lo_qn")
+        emit(f"lead_q_{case}_deg", lead_deg(time, lo_ip - lo_in, lo_qp - lo_qn))
+
+
+def wake():
+    wave = read_waveforms(run_folder() / "wake_run.dat")
+    time = wave["time"]
+    release = single_edge(time, wave["v(pd)"], "fall", "pd release")
+    core_on = single_edge(time, wave["v(core_en)"], "rise", "core_en")
+    if np.max(wave["v(timeout)"]) > 0.5 * np.max(wave["v(core_en)"]):
+        raise MeasurementError("the sequencer timed out")
+    ready = single_edge(time, wave["v(ready)"], "rise", "ready")
+
+    lo_i = np.subtract(*pair(wave, "lo_ip", "lo_in"))
+    lo_q = np.subtract(*pair(wave, "lo_qp", "lo_qn"))
+    settled = []
+    for name, signal in (("i", lo_i), ("q", lo_q)):
+        envelope_time, envelope_value = envelope(time, signal)
+        settled.append(settle_time(envelope_time, envelope_value, SETTLE_WINDOW, SETTLE_TOLERANCE))
+        emit(f"settle_{name}_ns", (settled[-1] - release) * 1e9)
+
+    # Each tank rings once seeded, so the seed is read as the ringing's peak over one period centred
+    # 1 ns after the core_en edge rather than as a single sample.
+    after_edge = np.abs(time - core_on - SEED_DELAY) <= SEED_WINDOW / 2
+    for name in ("i", "q"):
+        positive, negative = pair(wave, f"xdut.{name}p", f"xdut.{name}n")
+        emit(f"seed_{name}_mv", np.max(np.abs(positive - negative)[after_edge]) * 1e3)
+
+    steady = time >= SETTLE_WINDOW[0]
+    emit("core_en_ns", (core_on - release) * 1e9)
+    emit("ready_ns", (ready - release) * 1e9)
+    emit("wake_us", (max(*settled, ready) - release) * 1e6)
+    emit("freq_ghz", frequency(time[steady], lo_i[steady]) / 1e9)
+    emit("lead_deg", lead_deg(time[steady], lo_i[steady], lo_q[steady]))
+
+
+def single_edge(time, signal, edge, name):
+    """Time of the first edge of a logic signal, which must have one."""
+    edges = crossings(time, signal, edge)
+    if not len(edges):
+        raise MeasurementError(f"{name} never {'rises' if edge == 'rise' else 'falls'}")
+    return edges[0]
+
+
+def mean_over(time, values):
+    """Time average over a non-uniform time grid."""
+    return np.trapezoid(values, time) / (time[-1] - time[0])
+
+
+BENCHES = {"tune": tune, "quad": quad, "rotation": rotation, "wake": wake}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m sasqlo_meas.post {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[0]]()
+    except MeasurementError as error:
+        raise SystemExit(f"measurement failed: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from sasqlo_meas import MeasurementError
+from sasqlo_meas.post import resonance, span_around
+
+
+# TUNING SPAN
+def test_span_merges_overlapping_bands():
+    bands = [(2.30, 2.43), (2.41, 2.52), (2.50, 2.60)]
+    assert span_around(bands, 2.44) == (2.30, 2.60)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_span_ignores_band_order(order):
+    bands = [(2.38, 2.47), (2.46, 2.55), (2.20, 2.30)][::order]
+    assert span_around(bands, 2.44) == (2.38, 2.55)
+
+
+def test_span_stops_at_a_hole():
+    bands = [(2.30, 2.39), (2.41, 2.52)]
+    assert span_around(bands, 2.44) == (2.41, 2.52)
+
+
+def test_span_with_the_centre_in_a_hole_fails_both_edges():
+    low, high = span_around([(2.30, 2.42), (2.46, 2.55)], 2.44)
+    assert low > 2.40 and high < 2.48
+    assert (low, high) == (2.46, 2.42)
+
+
+# TANK RESONANCE
+def write_sweep(path, centre_hz, quality, points=281):
+    frequency_hz = np.linspace(1.8e9, 3.2e9, points)
+    detuning = frequency_hz / centre_hz - centre_hz / frequency_hz
+    impedance = 650.0 / np.abs(1 + 1j * quality * detuning)
+    lines = [" frequency  zdiff"] + [f" {f:.8e}  {z:.8e}" for f, z in zip(frequency_hz, impedance)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_resonance_of_a_known_tank(tmp_path):
+    sweep = tmp_path / "res.dat"
+    write_sweep(sweep, 2.383e9, 10.5)
+    peak_hz, quality = resonance(sweep)
+    assert peak_hz == pytest.approx(2.383e9, rel=1e-3)
+    assert quality == pytest.approx(10.5, rel=0.02)
+
+
+def test_resonance_at_the_sweep_edge_fails(tmp_path):
+    sweep = tmp_path / "res.dat"
+    write_sweep(sweep, 3.5e9, 10.5)
+    with pytest.raises(MeasurementError):
+        resonance(sweep)
+
+
+def test_resonance_needs_a_frequency_scale(tmp_path):
+    sweep = tmp_path / "res.dat"
+    sweep.write_text(" time zdiff\n" + "".join(f" {k}e-9 1.0\n" for k in range(1, 20)))
+    with pytest.raises(MeasurementError):
+        resonance(sweep)
+
+
+# WAKE-UP
+def write_wake(folder, ready_at, grow_from=400e-9, lead=90.0):
+    time = np.arange(0.0, 1.25e-6, 10e-12)
+    release, core_on = 94.25e-9, 219e-9
+    step = lambda at: 0.6 * (1 + np.tanh((time - at) / 100e-12))
+    envelope = 0.25 * (1 + np.tanh((time - grow_from) / 30e-9))
+    phase = 2 * np.pi * 2.44e9 * time
+    ring = 1e-3 * np.sin(2 * np.pi * 2.38e9 * (time - core_on)) * (time > core_on)
+    i_diff = envelope * np.cos(phase)
+    q_diff = envelope * np.cos(phase - np.radians(lead))
+    columns = {
+        "v(lo_ip)": 0.9 + i_diff / 2, "v(lo_in)": 0.9 - i_diff / 2,
+        "v(lo_qp)": 0.9 + q_diff / 2, "v(lo_qn)": 0.9 - q_diff / 2,
+        "v(xdut.ip)": 1.2 + ring, "v(xdut.in)": 1.2 + 0 * time,
+        "v(xdut.qp)": 1.2 + 0 * time, "v(xdut.qn)": 1.2 + 0.7 * ring,
+        "v(pd)": 1.2 - step(release), "v(core_en)": step(core_on),
+        "v(ready)": step(ready_at), "v(timeout)": 0 * time,
+    }
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows)
+    (folder / "wake_run.dat").write_text(text + "\n")
+
+
+def figures(output):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in output.strip().splitlines())}
+
+
+@pytest.mark.parametrize("ready_at, expected_us", [(300e-9, 0.33876), (600e-9, 0.50575)])
+def test_wake_takes_the_later_of_settling_and_ready(tmp_path, monkeypatch, capsys, ready_at, expected_us):
+    from sasqlo_meas.post import wake
+    write_wake(tmp_path, ready_at)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    wake()
+    result = figures(capsys.readouterr().out)
+    assert result["wake_us"] == pytest.approx(expected_us, abs=0.005)
+    assert result["lead_deg"] == pytest.approx(90.0, abs=0.05)
+    assert result["freq_ghz"] == pytest.approx(2.44, rel=1e-4)
+    assert result["seed_i_mv"] == pytest.approx(1.0, abs=0.01)
+    assert result["seed_q_mv"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_wake_reads_a_reversed_rotation_as_negative_lead(tmp_path, monkeypatch, capsys):
+    from sasqlo_meas.post import wake
+    write_wake(tmp_path, 450e-9, lead=-90.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    wake()
+    assert figures(capsys.readouterr().out)["lead_deg"] == pytest.approx(-90.0, abs=0.05)
+
+
+def test_wake_without_ready_fails(tmp_path, monkeypatch):
+    from sasqlo_meas.post import wake
+    write_wake(tmp_path, 2e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        wake()
