@@ -13,14 +13,15 @@ Xok amp_ok_buf amp_ok vdd_logic 0 sg13g2_buf_1
 Vlogic vdd_logic 0 {vdd}
 
 * SUPPLY AND PINS
-* The band bits are set, so the bank switches and their bias resistors leak too.
+* The band bits are clear, so every bank switch sits off with its junctions reverse-biased at vdd,
+* which leaks more than the switches on at ground.
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.5
 Vtune tune_src 0 {nominal_tune}
 Rtune tune_src vtune 1k
-Vband0 band0_src 0 {vdd}
+Vband0 band0_src 0 0
 Rband0 band0_src band0 1k
-Vband1 band1_src 0 {vdd}
+Vband1 band1_src 0 0
 Rband1 band1_src band1 1k
 Vbias_en bias_en_src 0 0
 Rbias_en bias_en_src bias_en 1k

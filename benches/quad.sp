@@ -42,7 +42,7 @@ Iac_i xdut.in xdut.ip dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 
 * tank resonance with the cores held off
 alterparam core_on = 0

@@ -29,19 +29,19 @@ Ven enable_src 0 pulse(0 {vdd} {enable_at} 100p 100p 1 2)
 Xen core_en enable_src vdd_logic 0 sg13g2_buf_4
 
 * SEEDS
-* 2.4 fF puts close to 1 mV across a tank when its source steps by vdd.
+* 3.0 fF puts close to 1 mV across a tank when its source steps by vdd.
 .param enable_at=20n quarter_period=102.5p q_quarters=0 q_sign=1
 Vseed_i seed_i 0 pulse(0 {vdd} {enable_at} 20p 20p 1 2)
-Cseed_i seed_i xdut.ip 2.4f
+Cseed_i seed_i xdut.ip 3.0f
 Vseed_qp seed_qp 0 pulse(0 {vdd*(q_sign>0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
-Cseed_qp seed_qp xdut.qp 2.4f
+Cseed_qp seed_qp xdut.qp 3.0f
 Vseed_qn seed_qn 0 pulse(0 {vdd*(q_sign<0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
-Cseed_qn seed_qn xdut.qn 2.4f
+Cseed_qn seed_qn xdut.qn 3.0f
 
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 
 * Q seed inverted
 alterparam q_sign = -1

@@ -30,9 +30,8 @@ Xcore_buf core_en core_drv vdd vss sg13g2_buf_4
 * delay instead, and the bridges are kept short.
 .model seq_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=80p t_fall=80p
-* The operating point is solved before the first digital event, while every output is still
-* unknown. The enables start low, as pd holds them, because a macro at half enable fails to
-* converge at slow_cold.
+* The enables read low while the sequencer's outputs are still unknown before its first event,
+* as pd holds them, so the macro never starts half enabled.
 .model seq_dac_enable dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=80p t_fall=80p
 .model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/sasqlo_seq.vvp"] delay=200p
 .ends seq_cosim

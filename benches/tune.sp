@@ -35,7 +35,7 @@ Iac_q xdut.qn xdut.qp dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn
 
 foreach band 0 1 2 3

@@ -38,15 +38,15 @@ Vpd pd_src 0 pwl(0 {vdd} 94n {vdd} 94.5n 0)
 Rpd pd_src pd 1k
 
 * SEEDS
-* A copy of core_en steps each tank's positive node through 2.4 fF, close to 1 mV across the tank.
+* A copy of core_en steps each tank's positive node through 3.0 fF, close to 1 mV across the tank.
 Xcopy core_en_copy core_en vdd 0 sg13g2_buf_1
-Cseed_i core_en_copy xdut.ip 2.4f
-Cseed_q core_en_copy xdut.qp 2.4f
+Cseed_i core_en_copy xdut.ip 3.0f
+Cseed_q core_en_copy xdut.qp 3.0f
 
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn pd core_en ready timeout
 
 * d_cosim with Icarus runs a single analysis in each ngspice process.

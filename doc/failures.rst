@@ -14,10 +14,24 @@ Tail current factor
    a device, giving 2.0 mA a core at zero swing and 2.2 mA running.
 
 Tank swing short at the budgeted current
-   At 2.2 mA a core the differential tank swing is 0.53 to 0.62 V against the 0.9 V planned. The loaded
-   tank is near 510 ohm differential, and the quadrature phase offset (cos phi near 0.83) cuts the
-   in-phase current. This is still open. The buffer swing row is met at typical with margin, and the
-   other corners are in the ``tune`` results.
+   At 2.2 mA a core the differential tank swing in ``core`` is 0.53 to 0.62 V against the 0.9 V
+   planned. The loaded tank is near 510 ohm differential, and the quadrature phase offset (cos phi near
+   0.83) cuts the in-phase current. This is still open. The buffer swing row is met at every corner,
+   with 27 mV of margin at fast_hot.
+
+Buffer swing short at slow_cold
+   With the cores on the constant-gm current, ``tune`` at slow_cold gave 329 mV at the buffers in band
+   code 3 at vtune 0.2 V, below the 400 mV limit. The constant-gm current falls to 30.7 uA there
+   against 50.2 uA at typical, and the tank swing fell to 272 mV. The cores now take the VGS-over-R
+   current, which stays within a few percent of 50 uA over the corners. The worst buffer swing at
+   slow_cold rose to 465 mV. The start-up loop gain at fast_hot with 50 uA was 1.92 in ``core``, so
+   the cores still start at every corner.
+
+Bias line pulled down before core_en
+   While ``core_en`` was low the tail gate clamps pulled ``vb_core`` down through the four 21 kohm
+   feeds, to 0.27 V at typical in ``bias``, so the bias wait before ``core_en`` did not settle the core
+   bias. A transmission gate on ``core_en`` now opens each core's feed while its gates are clamped, and
+   ``vb_core`` settles at 0.68 V.
 
 Power-down leakage of the tails
    With their gates grounded the tails leaked 0.3 uA each at fast_hot, 1.2 uA for both cores, because
@@ -44,8 +58,54 @@ Swapped coupling gates lock in antiphase
    2.29 GHz) rather than in the reversed rotation. The ``function`` row still catches this wiring, but
    through a 180 degree reading rather than -90 degrees.
 
+Bias generator
+--------------
+
+Follower in triode at slow_cold
+   A 0.73 V pmos diode plus the follower's VGS left no headroom at 1.08 V. The pmos mirror was widened
+   to 24u/0.5u and the follower to 40u/0.5u.
+
+Power-down current at fast_hot
+   ``bias_gen`` drew 3.4 uA at fast_hot in power-down, because sg13_lv nmos of 0.35 um or longer leaks
+   about 11 to 12 nA/um at 85 C against 1.9 nA/um at 0.13 um, and the beta multiplier and the follower
+   leaked through their resistor legs. Short buffer tails and diodes, and switches below Rs and Rref,
+   bring it to 0.22 uA.
+
+Follower loop phase margin
+   The VGS-over-R follower loop first had 17 degrees of phase margin with unity gain at 4.5 GHz. A
+   0.49 pF cap_cmim on its fold node makes that node the dominant pole. ``bias`` now shows the loop's
+   step response at every corner.
+
+Amplitude detector
+------------------
+
+No assertion on a slow ramp
+   A cross-coupled load ratio of 1.5 gave so much hysteresis that the detector never asserted on a
+   slow amplitude ramp. The ratio is now 1.2.
+
+Threshold spread over corners
+   The buffer tail current moves with its headroom while the first replica current was fixed, and the
+   threshold spread from 201 to 324 mV. The replica is now a scaled half of the buffer with a tapped
+   load, and the threshold spreads from 256 to 310 mV in ``detector``.
+
 Sequencer and benches
 ---------------------
+
+Operating point of wake at slow_cold
+   The operating point of the powered-down macro with the co-simulated sequencer failed at slow_cold
+   (every node read NaN after gmin and source stepping). The macro alone, and the sequencer alone,
+   both converged. ``wake`` now ramps the supply from zero with ``pd`` held high and starts the
+   transient from that power-on state.
+
+Repeated time stamps
+   A ``wake`` record at slow_cold held time points closer together than the ten digits that ngspice
+   wrote, so the meter refused it for a time column that did not increase. The decks now write 15
+   digits.
+
+Seed read as one sample
+   The tank difference 1 ns after ``core_en`` is a sample of a ringing tank, so a single sample reads
+   whatever part of the cycle it falls on. The seed is now the peak of that ringing over one period
+   centred 1 ns after the edge, and the seed capacitors were sized for it.
 
 One analysis per co-simulation
    A second ``tran`` in a deck with d_cosim on Icarus gave "This VVP simulation has already run and can
