@@ -35,15 +35,17 @@ now. Rows, benches and figures are those of ``signoff/sasqlo.toml``.
      - serious
      - The current is budgeted at the running average and start-up at the zero-swing current. ``quad``
        prints both for each core (``tail_zero_swing_*_ma``, ``tail_running_*_ma``).
-     - ``quad``; rows active_current, wakeup
+     - ``quad``; the growth time and loop gain that the ``core`` block bench prints; rows
+       active_current, wakeup
    * - 4
      - A tail gated by its own tank weakens the coupling that it carries, so the effective m falls
        towards 0.3 and the phase error grows with tank mismatch.
      - serious
      - The effective m is taken from the measured frequency offset and the loaded Q
        (``coupling_m`` in ``quad``).
-     - ``quad``; row phase_error. The run with 0.25% extra capacitance on the I tank is not built yet
-       and is listed as pending.
+     - ``quad``; row phase_error. ``make skew`` reruns ``quad`` with 0.25% extra capacitance on the
+       I tank. The effective m measured 0.40 at typical, below the 0.5 planned, yet the skew run gave
+       0.15 degree of error.
    * - 5
      - A detector on the I outputs alone loads them by 8 to 15 fF more than Q, worth 1.4 to 2.7 degrees
        of systematic error.
@@ -63,8 +65,9 @@ now. Rows, benches and figures are those of ``signoff/sasqlo.toml``.
      - A strong-inversion beta-multiplier current halves at slow_cold, so a buffer biased from it
        swings only 0.32 to 0.39 V.
      - serious
-     - The cores keep a constant-gm current. The buffers and detector take a reference voltage over
-       rppd matched to their loads. The swing target at slow_cold is 0.5 V.
+     - The buffers and detector take a reference voltage over rppd matched to their loads. The cores
+       first kept the constant-gm current, which left the buffer swing at 329 mV at slow_cold, so they
+       now take the same VGS-over-R current. The swing target at slow_cold is 0.5 V.
      - ``tune`` at slow_cold; ``bias`` printing the reference current; row swing
    * - 8
      - The start-up path sees the clamped zero-current state in power-down as a reason to start and
