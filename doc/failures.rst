@@ -97,6 +97,12 @@ Operating point of wake at slow_cold
    both converged. ``wake`` now ramps the supply from zero with ``pd`` held high and starts the
    transient from that power-on state.
 
+Operating point of bias
+   In ``bias`` the operating point with ``bias_en`` low converges only through ngspice's transient
+   fallback, which signoff reports as a note. The power-down state that the enable edge starts from is
+   therefore the end of that fallback, not a converged solution. This is still open. The start-up is
+   also shown from a supply ramp with ``bias_en`` high in the same run.
+
 Repeated time stamps
    A ``wake`` record at slow_cold held time points closer together than the ten digits that ngspice
    wrote, so the meter refused it for a time column that did not increase. The decks now write 15

@@ -71,6 +71,10 @@ Other figures from the same runs:
 | Core current a core, zero swing and running | 1.99 and 2.15 mA | | | `quad` |
 | Phase error with 0.25% extra capacitance on the I tank | 0.15 deg | | | `make skew` on the sources of commit 830edef |
 
+The CI run of commit f6b3bdf (`bash .ci/run` in a clean clone with an empty HOME, 24 minutes on
+8 cores) gave the same figures. It ended SIGNOFF OPEN, with 16 of 22 rows met and the six rows whose
+parts are not built on the pending list.
+
 The effective coupling m of 0.40 is below the 0.5 that the plan asked for, yet the phase error over
 20 mismatch samples and with a 0.25% tank skew stays well inside the limit. Only SIGNOFF PASS, the last
 line of `signoff run`, means signed off. Every row that is not met yet, and every part not built yet,
@@ -110,5 +114,5 @@ schematic is used.
 | `benches/` | ngspice testbenches, the mixer load and the d_cosim wrapper of the sequencer |
 | `sasqlo_meas/` | Frequency, phase, amplitude and settling meter, and the figures of each bench |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review, design failures and the datasheet |
+| `doc/` | Design review and design failures |
 | `tests/` | pytest cases of the meter, with their inputs in `tests/cases/` |
