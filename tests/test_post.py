@@ -116,3 +116,81 @@ def test_wake_without_ready_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         wake()
+
+
+# STEADY-STATE RECORDS
+def write_record(path, columns, time):
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+
+
+def quadrature_columns(time, frequency_hz, lo_amplitude, lead=90.0, tank_amplitude=0.3):
+    phase = 2 * np.pi * frequency_hz * time
+    i_wave, q_wave = np.cos(phase), np.cos(phase - np.radians(lead))
+    return {
+        "v(lo_ip)": 0.9 + lo_amplitude * i_wave / 2, "v(lo_in)": 0.9 - lo_amplitude * i_wave / 2,
+        "v(lo_qp)": 0.9 + lo_amplitude * q_wave / 2, "v(lo_qn)": 0.9 - lo_amplitude * q_wave / 2,
+        "v(xdut.ip)": 1.2 + tank_amplitude * i_wave / 2, "v(xdut.in)": 1.2 - tank_amplitude * i_wave / 2,
+        "v(xdut.qp)": 1.2 + tank_amplitude * q_wave / 2, "v(xdut.qn)": 1.2 - tank_amplitude * q_wave / 2,
+    }
+
+
+def test_tune_edges_and_worst_swing(tmp_path, monkeypatch, capsys):
+    from sasqlo_meas.post import tune
+    time = np.arange(0.0, 20e-9, 5e-12)
+    bands = {0: (2.44, 2.67), 1: (2.36, 2.57), 2: (2.28, 2.48), 3: (2.22, 2.40)}
+    for band, ends in bands.items():
+        for point, frequency_ghz in zip(("0.2", "1.0"), ends):
+            swing = 0.45 if (band, point) == (3, "1.0") else 0.55
+            write_record(tmp_path / f"tune_b{band}_v{point}.dat",
+                         quadrature_columns(time, frequency_ghz * 1e9, swing), time)
+            write_sweep(tmp_path / f"res_b{band}_v{point}.dat", frequency_ghz * 0.975e9, 8.4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tune()
+    result = figures(capsys.readouterr().out)
+    assert result["low_edge_ghz"] == pytest.approx(2.22, rel=1e-4)
+    assert result["high_edge_ghz"] == pytest.approx(2.67, rel=1e-4)
+    assert result["swing_mv"] == pytest.approx(450, rel=1e-3)
+    assert result["coverage_b2_pct"] == pytest.approx(100 * 0.20 / 2.38, rel=1e-3)
+
+
+def test_tune_without_a_record_fails(tmp_path, monkeypatch):
+    from sasqlo_meas.post import tune
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        tune()
+
+
+@pytest.mark.parametrize("lead", [92.0, 88.0])
+def test_quad_phase_error_either_side(tmp_path, monkeypatch, capsys, lead):
+    from sasqlo_meas.post import quad
+    time = np.arange(0.0, 60e-9, 5e-12)
+    columns = quadrature_columns(time, 2.44e9, 0.5, lead=lead)
+    columns["idd"] = 8.6e-3 + 0 * time
+    columns["core_i"] = 2.1e-3 + 0 * time
+    columns["core_q"] = 2.2e-3 + 0 * time
+    write_record(tmp_path / "quad_run.dat", columns, time)
+    write_sweep(tmp_path / "quad_res.dat", 2.383e9, 8.4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    quad()
+    result = figures(capsys.readouterr().out)
+    assert result["phase_error_deg"] == pytest.approx(2.0, abs=0.02)
+    assert result["lead_deg"] == pytest.approx(lead, abs=0.02)
+    assert result["freq_ghz"] == pytest.approx(2.44, rel=1e-4)
+    assert result["idd_ma"] == pytest.approx(8.6, rel=1e-6)
+    assert result["tail_running_q_ma"] == pytest.approx(2.2, rel=1e-6)
+    assert result["coupling_m"] == pytest.approx(2 * 8.4 * (2.44 - 2.383) / 2.44, rel=0.03)
+
+
+def test_rotation_reads_each_case(tmp_path, monkeypatch, capsys):
+    from sasqlo_meas.post import rotation
+    time = np.arange(0.0, 40e-9, 5e-12)
+    for case, lead in (("inverted", 90.0), ("early", -90.0), ("late", 90.0)):
+        write_record(tmp_path / f"rotation_{case}.dat", quadrature_columns(time, 2.44e9, 0.5, lead=lead), time)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rotation()
+    result = figures(capsys.readouterr().out)
+    assert result["lead_q_inverted_deg"] == pytest.approx(90.0, abs=0.02)
+    assert result["lead_q_early_deg"] == pytest.approx(-90.0, abs=0.02)
+    assert result["lead_q_late_deg"] == pytest.approx(90.0, abs=0.02)
