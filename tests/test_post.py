@@ -60,6 +60,12 @@ def test_resonance_needs_a_frequency_scale(tmp_path):
 
 
 # WAKE-UP
+def write_record(path, columns, time):
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+
+
 def write_wake(folder, ready_at, grow_from=400e-9, lead=90.0):
     time = np.arange(0.0, 1.25e-6, 10e-12)
     release, core_on = 94.25e-9, 219e-9
@@ -77,10 +83,7 @@ def write_wake(folder, ready_at, grow_from=400e-9, lead=90.0):
         "v(pd)": 1.2 - step(release), "v(core_en)": step(core_on),
         "v(ready)": step(ready_at), "v(timeout)": 0 * time,
     }
-    names = ["time", *columns]
-    rows = np.column_stack([time, *columns.values()])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows)
-    (folder / "wake_run.dat").write_text(text + "\n")
+    write_record(folder / "wake_run.dat", columns, time)
 
 
 def figures(output):
@@ -119,12 +122,6 @@ def test_wake_without_ready_fails(tmp_path, monkeypatch):
 
 
 # STEADY-STATE RECORDS
-def write_record(path, columns, time):
-    names = ["time", *columns]
-    rows = np.column_stack([time, *columns.values()])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
-
-
 def quadrature_columns(time, frequency_hz, lo_amplitude, lead=90.0, tank_amplitude=0.3):
     phase = 2 * np.pi * frequency_hz * time
     i_wave, q_wave = np.cos(phase), np.cos(phase - np.radians(lead))
