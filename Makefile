@@ -2,9 +2,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl setup test check signoff wake blocks skew clean
+.PHONY: all rtl layout layout_png setup test check signoff wake blocks skew crossings clean
 
-all: rtl
+all: rtl layout
 
 # RTL
 rtl: $(BUILD)/sasqlo_seq.vvp
@@ -13,6 +13,26 @@ rtl: $(BUILD)/sasqlo_seq.vvp
 $(BUILD)/sasqlo_seq.vvp: rtl/sasqlo_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s sasqlo_seq -o $@ $<
+
+# LAYOUT
+# Magic draws qvco_core from the kit's device generators, and KLayout then adds the
+# EXTBlock marker over the rppd bodies, which Magic does not write.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/qvco_core.gds
+
+$(BUILD)/layout/qvco_core.gds: layout/qvco_core.tcl layout/extblock.py
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl > $(BUILD)/layout/magic.log 2>&1 </dev/null
+	test -s $@ || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout_png: doc/qvco_core_layout.png
+
+doc/qvco_core_layout.png: $(BUILD)/layout/qvco_core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.stamp
@@ -45,8 +65,20 @@ wake: all setup
 blocks: all
 	for bench in core buffer detector seq_check; do signoff sim signoff/sasqlo.toml $$bench --corner typical || exit 1; done
 
+# Extra capacitance of 1% on the I tank, either sign, so each phase error reads in degrees per percent.
 skew: all setup
-	signoff sim signoff/sasqlo.toml quad --corner typical --samples 0 --at tank_skew=0.0025
+	signoff sim signoff/sasqlo.toml quad --corner typical --samples 0 --at tank_skew=0.01,-0.01 -j 2 --out $(BUILD)/skew | tee $(BUILD)/skew.log
+	sed -n 's/^quad typical tank_skew=\([-0-9.]*\):.* phase_error_deg=\([-0-9.e]*\),.*/tank skew \1: \2 deg per percent/p' $(BUILD)/skew.log
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges that
+# the three sign-off corners do not reach. Misses are recorded, so a failed run does not stop the rest.
+CROSSINGS := slow_cold_high,slow_hot_low,fast_hot_low,slow_fast_passives,fast_slow_passives
+CROSSING_BENCHES := core buffer detector detector_margin bias bias_currents pd tune
+
+crossings: all setup
+	mkdir -p $(BUILD)
+	-signoff sim crossings/sasqlo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 clean:
 	rm -rf $(BUILD)

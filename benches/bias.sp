@@ -27,7 +27,7 @@ Xcore_off core_off vdd_off core_cores
 
 * CORE LOAD
 * Both cores with their tanks. core_en stays low while the bias settles, as the sequencer holds it,
-* so vb_core sees the tail gate feeds with their gates clamped.
+* so vb_core charges the tail gates through their feeds with the footers off.
 .subckt core_cores vb vdd
 Xqvco ip in qp qn vdd 0 0 vb 0 vdd 0 qvco_core
 Xind_i ip in vdd tank_inductor

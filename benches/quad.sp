@@ -1,31 +1,13 @@
 Sasqlo quadrature accuracy and supply current at the nominal setting
-.include $ROOT/circuits/qvco_core.sp
-.include $ROOT/circuits/sasqlo.sp
-.include $ROOT/benches/mixer_load.sp
-.include $ROOT/benches/nominal.inc
+.include $ROOT/benches/macro.inc
 
-* MACRO AND ITS LOADS
-Xdut vdd 0 vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok sasqlo
-Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
-Rmid mid mid_src 2k
-Vmid mid_src 0 {vdd/2}
-Xok amp_ok_buf amp_ok vdd_logic 0 sg13g2_buf_1
-Vlogic vdd_logic 0 {vdd}
-
-* SUPPLY AND STATIC PINS
-Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 0.5
-Vtune tune_src 0 {nominal_tune}
-Rtune tune_src vtune 1k
-Vband0 band0_src 0 {vdd*nominal_band0}
-Rband0 band0_src band0 1k
-Vband1 band1_src 0 {vdd*nominal_band1}
-Rband1 band1_src band1 1k
+* ENABLES AND DETECTOR LOAD
+.param core_on=1
 Vbias_en bias_en_src 0 {vdd}
 Rbias_en bias_en_src bias_en 1k
 Vcore_en core_en_src 0 {vdd*core_on}
 Rcore_en core_en_src core_en 1k
-.param core_on=1
+Xok amp_ok_buf amp_ok vdd_logic 0 sg13g2_buf_1
 
 * TANK SKEW
 * Extra capacitance on the I tank as a share of its own 2.3 pF a side, zero unless a run sets it.
@@ -64,7 +46,7 @@ destroy all
 
 * steady state from the seed
 save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn vdd#branch l.xdut.xind_i.l1#branch l.xdut.xind_i.l2#branch l.xdut.xind_q.l1#branch l.xdut.xind_q.l2#branch
-tran 5p 260n 0 5p
+tran 5p 160n 0 5p
 let idd = -vdd#branch
 let core_i = l.xdut.xind_i.l2#branch - l.xdut.xind_i.l1#branch
 let core_q = l.xdut.xind_q.l2#branch - l.xdut.xind_q.l1#branch

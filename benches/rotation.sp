@@ -1,28 +1,10 @@
 Sasqlo direction of rotation from skewed and inverted seeds
-.include $ROOT/circuits/qvco_core.sp
-.include $ROOT/circuits/sasqlo.sp
-.include $ROOT/benches/mixer_load.sp
-.include $ROOT/benches/nominal.inc
+.include $ROOT/benches/macro.inc
 
-* MACRO AND ITS LOADS
-Xdut vdd 0 vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok sasqlo
-Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
-Rmid mid mid_src 2k
-Vmid mid_src 0 {vdd/2}
-Xok amp_ok_buf amp_ok vdd_logic 0 sg13g2_buf_1
-Vlogic vdd_logic 0 {vdd}
-
-* SUPPLY AND STATIC PINS
-Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 0.5
-Vtune tune_src 0 {nominal_tune}
-Rtune tune_src vtune 1k
-Vband0 band0_src 0 {vdd*nominal_band0}
-Rband0 band0_src band0 1k
-Vband1 band1_src 0 {vdd*nominal_band1}
-Rband1 band1_src band1 1k
+* BIAS ENABLE AND DETECTOR LOAD
 Vbias_en bias_en_src 0 {vdd}
 Rbias_en bias_en_src bias_en 1k
+Xok amp_ok_buf amp_ok vdd_logic 0 sg13g2_buf_1
 
 * CORE ENABLE THROUGH A STANDARD CELL
 Ven enable_src 0 pulse(0 {vdd} {enable_at} 100p 100p 1 2)
@@ -47,25 +29,25 @@ option numdgt=15
 alterparam q_sign = -1
 alterparam q_quarters = 0
 reset
-save lo_ip lo_in lo_qp lo_qn
-tran 5p 250n 210n 5p
-wrdata rotation_inverted.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn
+tran 5p 250n 0 5p
+wrdata rotation_inverted.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 destroy all
 
 * Q seed a quarter period early
 alterparam q_sign = 1
 alterparam q_quarters = -1
 reset
-save lo_ip lo_in lo_qp lo_qn
-tran 5p 250n 210n 5p
-wrdata rotation_early.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn
+tran 5p 250n 0 5p
+wrdata rotation_early.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 destroy all
 
 * Q seed a quarter period late
 alterparam q_quarters = 1
 reset
-save lo_ip lo_in lo_qp lo_qn
-tran 5p 250n 210n 5p
-wrdata rotation_late.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn
+tran 5p 250n 0 5p
+wrdata rotation_late.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .endc
 .end

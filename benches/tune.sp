@@ -1,29 +1,13 @@
 Sasqlo tuning range and buffer swing over bands and vtune
-.include $ROOT/circuits/qvco_core.sp
-.include $ROOT/circuits/sasqlo.sp
-.include $ROOT/benches/mixer_load.sp
+.include $ROOT/benches/macro.inc
 
-* MACRO AND ITS LOADS
-Xdut vdd 0 vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok sasqlo
-Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
-Rmid mid mid_src 2k
-Vmid mid_src 0 {vdd/2}
-Xok amp_ok_buf amp_ok vdd 0 sg13g2_buf_1
-
-* SUPPLY AND STATIC PINS
-Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 0.5
-Vtune tune_src 0 {tune_volts}
-Rtune tune_src vtune 1k
-Vband0 band0_src 0 {vdd*band0_on}
-Rband0 band0_src band0 1k
-Vband1 band1_src 0 {vdd*band1_on}
-Rband1 band1_src band1 1k
+* ENABLES AND DETECTOR LOAD
+.param core_on=1
 Vbias_en bias_en_src 0 {vdd}
 Rbias_en bias_en_src bias_en 1k
 Vcore_en core_en_src 0 {vdd*core_on}
 Rcore_en core_en_src core_en 1k
-.param tune_volts=0.6 band0_on=0 band1_on=0 core_on=1
+Xok amp_ok_buf amp_ok vdd_logic 0 sg13g2_buf_1
 
 * TANK PROBE FOR RESONANCE
 Iac_i xdut.in xdut.ip dc 0 ac 1
@@ -57,7 +41,7 @@ foreach band 0 1 2 3
     * steady state from the seed
     alterparam core_on = 1
     reset
-    tran 5p 220n 150n 5p
+    tran 5p 170n 120n 5p
     wrdata tune_b{$band}_v{$vt}.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
     destroy all
   end

@@ -1,31 +1,15 @@
 Sasqlo wake-up from power-down through the sequencer
-.include $ROOT/circuits/qvco_core.sp
-.include $ROOT/circuits/sasqlo.sp
-.include $ROOT/benches/mixer_load.sp
-.include $ROOT/benches/nominal.inc
+.include $ROOT/benches/macro.inc
 .include $ROOT/benches/seq_cosim.inc
-
-* MACRO AND ITS LOADS
-Xdut vdd 0 vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok sasqlo
-Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
-Rmid mid mid_src 2k
-Vmid mid_src 0 {vdd/2}
 
 * SEQUENCER
 Xseq clk_ref rst_n pd amp_ok bias_en core_en ready timeout vdd 0 seq_cosim
 
-* SUPPLY AND STATIC PINS
+* POWER-ON
 * The supply ramps up from zero with pd held high, and the run starts from that power-on state.
 * An operating point of the powered-down macro with the co-simulated sequencer does not converge
 * at slow_cold.
-Vdd vdd_src 0 pwl(0 0 20n {vdd})
-Rdd vdd_src vdd 0.5
-Vtune tune_src 0 {nominal_tune}
-Rtune tune_src vtune 1k
-Vband0 band0_src 0 {vdd*nominal_band0}
-Rband0 band0_src band0 1k
-Vband1 band1_src 0 {vdd*nominal_band1}
-Rband1 band1_src band1 1k
+.param supply_start=0
 
 * REFERENCE CLOCK AND CONTROL
 * pd crosses mid-rail at 94.25 ns, 0.25 ns after the third clk_ref edge, the slowest phase for its
@@ -38,10 +22,10 @@ Vpd pd_src 0 pwl(0 {vdd} 94n {vdd} 94.5n 0)
 Rpd pd_src pd 1k
 
 * SEEDS
-* A copy of core_en steps each tank's positive node through 3.0 fF, close to 1 mV across the tank.
+* A copy of core_en steps each tank's positive node through 2.8 fF, close to 1 mV across the tank at its first peak.
 Xcopy core_en_copy core_en vdd 0 sg13g2_buf_1
-Cseed_i core_en_copy xdut.ip 3.0f
-Cseed_q core_en_copy xdut.qp 3.0f
+Cseed_i core_en_copy xdut.ip 2.8f
+Cseed_q core_en_copy xdut.qp 2.8f
 
 .control
 set wr_singlescale

@@ -43,11 +43,13 @@ XMcore_diode vb_core vb_core vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; core tails 
 
 * BUFFER AND DETECTOR BIAS
 * The buffer tails are short because SG13G2's short nmos leaks least at 85 C,
-* and each diode matches its tails in length.
-XMp_buf vb_buf vpr vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; 1:1 with XMpr
-XMbuf_diode vb_buf vb_buf vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; tail length, 1:37
+* and each diode matches its tails in length. The buffer diode carries six
+* times the reference current for matching. At the reference current alone a
+* 0.6 um diode spread the buffer current by 8% (one sigma) over mismatch samples.
+XMp_buf vb_buf vpr vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36 ; 6:1 with XMpr
+XMbuf_diode vb_buf vb_buf vss vss sg13_lv_nmos w=2.9u l=0.13u ng=1 ; tail length, 1:9.5
 XMp_det vb_det vpr vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; 1:1 with XMpr
-XMdet_diode vb_det vb_det vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as XMbuf_diode
+XMdet_diode vb_det vb_det vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; tail length
 
 * POWER-DOWN CLAMPS
 XMoff_vbp vbp bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; clamp

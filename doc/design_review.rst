@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand from the plan and the kit's model files. A second reading of the plan added one case on
-the direction of rotation. Each finding is listed below with its fix and the bench or row that covers it
-now. Rows, benches and figures are those of ``signoff/sasqlo.toml``.
+the direction of rotation (11). A second round on the first circuit as built added findings 12 to 18.
+Each finding is listed below with its fix and the bench or row that covers it now. Rows, benches and
+figures are those of ``signoff/sasqlo.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -41,11 +42,9 @@ now. Rows, benches and figures are those of ``signoff/sasqlo.toml``.
      - A tail gated by its own tank weakens the coupling that it carries, so the effective m falls
        towards 0.3 and the phase error grows with tank mismatch.
      - serious
-     - The effective m is taken from the measured frequency offset and the loaded Q
-       (``coupling_m`` in ``quad``).
-     - ``quad``; row phase_error. ``make skew`` reruns ``quad`` with 0.25% extra capacitance on the
-       I tank. The effective m measured 0.40 at typical, below the 0.5 planned, yet the skew run gave
-       0.15 degree of error.
+     - The phase error per percent of extra capacitance on one tank is the figure held (finding 18).
+       ``quad`` still prints ``coupling_m`` from the frequency offset, for reference only.
+     - ``make skew``; row phase_error
    * - 5
      - A detector on the I outputs alone loads them by 8 to 15 fF more than Q, worth 1.4 to 2.7 degrees
        of systematic error.
@@ -80,13 +79,14 @@ now. Rows, benches and figures are those of ``signoff/sasqlo.toml``.
        ``pd`` pulse in mid-count left the counter short.
      - minor
      - ``rst_n`` clears every flop, and ``pd`` clears the state, the counter and both synchronisers.
-     - The logic bench with its reset test is not built yet and is listed as pending (rows
-       sequencer_reset, sequencer_bench).
+     - ``seq_check`` shows a ``pd`` pulse in mid-count clearing every output and a later wake-up
+       starting afresh. The logic bench with its reset test is not built yet and is listed as pending
+       (rows sequencer_reset, sequencer_bench).
    * - 10
      - The CPU estimate left out ``tune`` and ``model``.
      - minor
      - The plan carries the full estimate and aims at 30 minutes.
-     - The CI log prints each bench run's wall time.
+     - The CI log prints each bench run's wall time and their sum (finding 17).
    * - 11
      - Both rotations (Q = +jI and Q = -jI) can oscillate. Seeds applied at the same instant hold both
        equally, so an inverted seed cannot reveal a start in the wrong rotation, and a Q seed a quarter
@@ -95,3 +95,50 @@ now. Rows, benches and figures are those of ``signoff/sasqlo.toml``.
      - ``rotation`` seeds the Q tank a quarter period before and after the I tank, and with the Q
        seed inverted. Each run must end with I leading.
      - ``rotation`` at every corner; rows rotation_q_early, rotation_q_late, rotation_q_inverted
+   * - 12
+     - The tail gates were clamped until ``core_en`` and then charged through their 21 kohm feeds for
+       about 23 ns, while the 1 mV seed rang down to 0.1 uV at typical. Start-up grew from a residue.
+     - serious
+     - The tail gates take their bias from ``vb`` as soon as ``bias_en`` rises, and ``core_en`` drives
+       only the footer. ``wake`` and ``rotation`` print each tank's lowest envelope between its seed
+       and its growth past 10 mV.
+     - rows wake_seed_floor_i, wake_seed_floor_q and rotation_seed_floor_*. The two rows of the
+       early Q seed stay pending: that seed lies almost wholly in the opposite rotation.
+   * - 13
+     - ``tune`` with slow and with fast MOS at 1.08 V and 85 C gave buffer swings of 308 and 358 mV.
+     - serious
+     - The core tails went from 20 to 26 um (2.6 mA a core at zero swing), and each buffer from
+       2.0 mA and 300 ohm to 2.5 mA, 350 ohm and a 10 um input pair.
+     - ``tune`` at every corner; ``make crossings``; row swing
+   * - 14
+     - The ``amp_ok`` synchroniser ran from the release, so a stale ``amp_ok`` could raise ``ready``
+       at the first check after ``core_en``.
+     - serious
+     - The synchroniser is held clear while ``core_en`` is low.
+     - ``seq_check`` forces ``amp_ok`` high before a wake-up, and ``ready`` comes 93.7 ns (three
+       cycles) after ``core_en``
+   * - 15
+     - ``timeout`` at count 32 came about 1.09 us after the release.
+     - minor
+     - The limit is 28 counts, so ``timeout`` comes 968.9 ns after a release at the worst phase.
+       29 counts would land it a clock-to-output delay past 1.0 us.
+     - ``seq_check`` (``timeout_ns``)
+   * - 16
+     - A model fitted from ``tune_array`` alone is some 15% high in frequency.
+     - serious
+     - The model is not built yet.
+     - Listed as pending (model, model_frequency).
+   * - 17
+     - Faults aimed at long benches and the added parts would take CI past 40 minutes, and a 2-core
+       machine must finish within 120 minutes.
+     - serious
+     - Faults aim at ``rotation`` and LVS. ``tune`` and ``quad`` were shortened to the settled part
+       of their records. The CI log prints the summed bench time.
+     - ``tools/bench_times.py`` in the CI log
+   * - 18
+     - The coupling m from the frequency offset rests on a resonance with the cores off and
+       predicted 3 degrees for 0.25% tank skew against 0.11 degree measured.
+     - minor
+     - The phase error per percent of extra capacitance on the I tank is held to at most 1 degree.
+     - ``make skew``: 0.27 and 0.28 degree for plus and minus 1% at typical (schematic)
+

@@ -14,10 +14,28 @@ Tail current factor
    a device, giving 2.0 mA a core at zero swing and 2.2 mA running.
 
 Tank swing short at the budgeted current
-   At 2.2 mA a core the differential tank swing in ``core`` is 0.53 to 0.62 V against the 0.9 V
+   At 2.2 mA a core the differential tank swing in ``core`` was 0.53 to 0.62 V against the 0.9 V
    planned. The loaded tank is near 510 ohm differential, and the quadrature phase offset (cos phi near
-   0.83) cuts the in-phase current. This is still open. The buffer swing row is met at every corner,
-   with 27 mV of margin at fast_hot.
+   0.83) cuts the in-phase current. See the next entry for the fix.
+
+Buffer swing short at the hot crossings
+   ``tune`` at slow MOS, 1.08 V and 85 C gave 308 mV at the buffers in band code 3 at vtune 0.2 V,
+   and at fast MOS, 1.08 V and 85 C it gave 358 mV. The tank swung only 308 mV at the first crossing,
+   and at the second the buffer limited near 500 mV with a 840 mV tank. The tails were widened from
+   20 to 26 um, which lifts the zero-swing core current to 2.6 mA, and each buffer went to 2.5 mA
+   with 350 ohm loads and a 10 um input pair. The same case then gave 496 and 485 mV, and the active
+   current at typical rose to 10.9 mA.
+
+Seed rung down before the tails conducted
+   With the tail gates clamped until ``core_en``, each seed fell from 1 mV to about 0.1 uV in ``wake``
+   while the gates charged through their 21 kohm feeds. The tail gates now follow ``vb`` from
+   ``bias_en`` and the footer alone switches the core current. The lowest envelope after the seed
+   is now 0.77 mV (I) and 1.45 mV (Q) at typical, and ``ready`` came 63 ns sooner.
+
+Seed read 1 ns after the edge
+   Once the tails ran from the ``core_en`` edge, the coupling had moved energy between the tanks
+   within a nanosecond, and the reading 1 ns after the edge gave 0.78 and 2.1 mV. The seed is now each
+   tank's first peak within 0.3 ns of the edge, and the seed capacitors went from 3.0 to 2.8 fF.
 
 Buffer swing short at slow_cold
    With the cores on the constant-gm current, ``tune`` at slow_cold gave 329 mV at the buffers in band
@@ -53,6 +71,12 @@ Antiphase read as zero phase
    Averaging the rising and falling phases turned +180 and -180 degrees into 0 in an early version of
    the ``core`` bench. The falling phase is now wrapped onto the rising one before the two are averaged.
 
+Early Q seed starts in the opposite rotation
+   In ``rotation`` a Q seed a quarter period early lies almost wholly in the opposite rotation. Its
+   envelope falls to 0.37 mV (I) and 0.14 mV (Q) at typical while that rotation decays and ours
+   grows, and the cores still end with I leading by 90 degrees. The two floor rows of that case are
+   listed as open.
+
 Swapped coupling gates lock in antiphase
    With the Q core's coupling gates swapped the two cores lock in antiphase (180 degrees, near
    2.29 GHz) rather than in the reversed rotation. The ``function`` row still catches this wiring, but
@@ -85,8 +109,20 @@ No assertion on a slow ramp
 
 Threshold spread over corners
    The buffer tail current moves with its headroom while the first replica current was fixed, and the
-   threshold spread from 201 to 324 mV. The replica is now a scaled half of the buffer with a tapped
-   load, and the threshold spreads from 256 to 310 mV in ``detector``.
+   threshold spread from 201 to 324 mV. The replica then became a scaled half of the buffer with a
+   tapped load, and the threshold spread from 256 to 310 mV in ``detector``.
+
+Replica threshold under mismatch
+   Over 20 mismatch samples the 1:37 replica gave assert swings from 92 mV to never, and two samples
+   failed. The four 1:37 mirror devices set most of that spread. Each phase now takes its threshold
+   from its own buffer outputs through rhigh dividers, one seventh of the load drop above their
+   common mode. The assert swing over 20 samples now spans 251 to 310 mV against the 420 mV of the
+   smallest tank swing (``detector_margin``).
+
+Bias mismatch on the buffer current
+   The 0.6 um buffer diode gave buffer currents from 2.10 to 2.84 mA over 20 samples. A diode of
+   2.9 um carrying six times the reference current brings that to 2.34 to 2.70 mA
+   (``bias_currents``), at 240 uA more in the generator.
 
 Sequencer and benches
 ---------------------
@@ -98,10 +134,10 @@ Operating point of wake at slow_cold
    transient from that power-on state.
 
 Operating point of bias
-   In ``bias`` the operating point with ``bias_en`` low converges only through ngspice's transient
-   fallback, which signoff reports as a note. The power-down state that the enable edge starts from is
-   therefore the end of that fallback, not a converged solution. This is still open. The start-up is
-   also shown from a supply ramp with ``bias_en`` high in the same run.
+   In ``bias`` the operating point with ``bias_en`` low converged only through ngspice's transient
+   fallback. The detector's latch floated with no tail current at -40 C. Two pmos switches on the
+   bias sense now hold both latch sides at vdd while the bias is off, and gmin stepping converges at
+   every corner and crossing.
 
 Repeated time stamps
    A ``wake`` record at slow_cold held time points closer together than the ten digits that ngspice

@@ -14,7 +14,9 @@ module sasqlo_seq (
 );
 
   localparam logic [5:0] BIAS_CYCLES = 6'd4;
-  localparam logic [5:0] TIMEOUT_CYCLES = 6'd32;
+  // A release just after a clk_ref edge raises bias_en three edges later. A limit of 29 counts
+  // would land timeout a clock-to-output delay past 1.0 us, so the limit is 28.
+  localparam logic [5:0] TIMEOUT_CYCLES = 6'd28;
 
   logic       clear_n;
   logic [1:0] run_sync;
@@ -28,13 +30,15 @@ module sasqlo_seq (
   assign count_next = count + 6'd1;
 
   // SYNCHRONISERS
+  // amp_sync is held clear until the cores run, so an amp_ok sampled before core_en
+  // cannot raise ready.
   always_ff @(posedge clk_ref or negedge clear_n) begin
     if (!clear_n) begin
       run_sync <= 2'b00;
       amp_sync <= 2'b00;
     end else begin
       run_sync <= {run_sync[0], 1'b1};
-      amp_sync <= {amp_sync[0], amp_ok};
+      amp_sync <= core_en ? {amp_sync[0], amp_ok} : 2'b00;
     end
   end
 

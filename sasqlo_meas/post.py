@@ -13,8 +13,10 @@ CENTRE_GHZ = 2.44
 STEADY_WINDOW = 40e-9
 SETTLE_WINDOW = (1.1e-6, 1.2e-6)
 SETTLE_TOLERANCE = 0.1
-SEED_DELAY = 1e-9
-SEED_WINDOW = 0.41e-9
+SEED_WINDOW = 0.3e-9
+GROWN_MV = 10.0
+ARRIVED_MV = 0.2
+ROTATION_ENABLE = 20e-9
 
 
 def emit(name, value):
@@ -136,9 +138,29 @@ def rotation():
     for case in ("inverted", "early", "late"):
         wave = read_waveforms(folder / f"rotation_{case}.dat")
         time = wave["time"]
-        lo_ip, lo_in = pair(wave, "lo_ip", "lo_in")
-        lo_qp, lo_qn = pair(wave, "lo_qp", "lo_qn")
-        emit(f"lead_q_{case}_deg", lead_deg(time, lo_ip - lo_in, lo_qp - lo_qn))
+        window = time >= time[-1] - STEADY_WINDOW
+        lo_i = np.subtract(*pair(wave, "lo_ip", "lo_in"))
+        lo_q = np.subtract(*pair(wave, "lo_qp", "lo_qn"))
+        emit(f"lead_q_{case}_deg", lead_deg(time[window], lo_i[window], lo_q[window]))
+        for name in ("i", "q"):
+            tank = np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n"))
+            emit(f"seed_floor_{name}_{case}_mv", seed_floor(time, tank, ROTATION_ENABLE) * 1e3)
+
+
+def seed_floor(time, tank, start):
+    """Lowest envelope of a seeded tank from the seed's arrival after start to its growth past GROWN_MV.
+
+    The seed has arrived once the tank difference first reaches ARRIVED_MV. A seed that rings down
+    before the tail conducts leaves a low floor, so start-up then grows from a residue rather than
+    from the seed."""
+    after = time >= start
+    arrived = np.nonzero(after & (np.abs(tank) >= ARRIVED_MV * 1e-3))[0]
+    grown = np.nonzero(after & (np.abs(tank) >= GROWN_MV * 1e-3))[0]
+    if not len(arrived) or not len(grown):
+        raise MeasurementError(f"the tank never reaches {ARRIVED_MV} and {GROWN_MV} mV")
+    window = (time >= time[arrived[0]]) & (time <= time[grown[0]])
+    _, values = envelope(time[window], tank[window], level=0.0)
+    return float(values.min())
 
 
 def wake():
@@ -158,12 +180,13 @@ def wake():
         settled.append(settle_time(envelope_time, envelope_value, SETTLE_WINDOW, SETTLE_TOLERANCE))
         emit(f"settle_{name}_ns", (settled[-1] - release) * 1e9)
 
-    # Each tank rings once seeded, so the seed is read as the ringing's peak over one period centred
-    # 1 ns after the core_en edge rather than as a single sample.
-    after_edge = np.abs(time - core_on - SEED_DELAY) <= SEED_WINDOW / 2
+    # The tails run from the core_en edge, so within a nanosecond the coupling has already moved
+    # energy between the tanks. The seed is read as each tank's first peak after the edge.
+    after_edge = (time >= core_on) & (time <= core_on + SEED_WINDOW)
     for name in ("i", "q"):
-        positive, negative = pair(wave, f"xdut.{name}p", f"xdut.{name}n")
-        emit(f"seed_{name}_mv", np.max(np.abs(positive - negative)[after_edge]) * 1e3)
+        tank = np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n"))
+        emit(f"seed_{name}_mv", np.max(np.abs(tank[after_edge])) * 1e3)
+        emit(f"seed_floor_{name}_mv", seed_floor(time, tank, core_on) * 1e3)
 
     steady = time >= SETTLE_WINDOW[0]
     emit("core_en_ns", (core_on - release) * 1e9)

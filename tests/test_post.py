@@ -66,13 +66,21 @@ def write_record(path, columns, time):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
+def seeded_tank(time, start, floor, floor_at, seed=1e-3, grown=0.2, frequency_hz=2.38e9):
+    """A tank seeded at start whose envelope falls linearly to floor at floor_at and then grows."""
+    falling = seed + (floor - seed) * (time - start) / (floor_at - start)
+    rising = floor * np.exp((time - floor_at) / 5e-9)
+    envelope = np.where(time < floor_at, falling, np.minimum(rising, grown)) * (time > start)
+    return envelope * np.sin(2 * np.pi * frequency_hz * (time - start))
+
+
 def write_wake(folder, ready_at, grow_from=400e-9, lead=90.0):
     time = np.arange(0.0, 1.25e-6, 10e-12)
     release, core_on = 94.25e-9, 219e-9
     step = lambda at: 0.6 * (1 + np.tanh((time - at) / 100e-12))
     envelope = 0.25 * (1 + np.tanh((time - grow_from) / 30e-9))
     phase = 2 * np.pi * 2.44e9 * time
-    ring = 1e-3 * np.sin(2 * np.pi * 2.38e9 * (time - core_on)) * (time > core_on)
+    ring = seeded_tank(time, core_on, 0.6e-3, core_on + 10e-9)
     i_diff = envelope * np.cos(phase)
     q_diff = envelope * np.cos(phase - np.radians(lead))
     columns = {
@@ -103,6 +111,8 @@ def test_wake_takes_the_later_of_settling_and_ready(tmp_path, monkeypatch, capsy
     assert result["freq_ghz"] == pytest.approx(2.44, rel=1e-4)
     assert result["seed_i_mv"] == pytest.approx(1.0, abs=0.01)
     assert result["seed_q_mv"] == pytest.approx(0.7, abs=0.01)
+    assert result["seed_floor_i_mv"] == pytest.approx(0.6, abs=0.02)
+    assert result["seed_floor_q_mv"] == pytest.approx(0.42, abs=0.02)
 
 
 def test_wake_reads_a_reversed_rotation_as_negative_lead(tmp_path, monkeypatch, capsys):
@@ -182,12 +192,37 @@ def test_quad_phase_error_either_side(tmp_path, monkeypatch, capsys, lead):
 
 def test_rotation_reads_each_case(tmp_path, monkeypatch, capsys):
     from sasqlo_meas.post import rotation
-    time = np.arange(0.0, 40e-9, 5e-12)
+    time = np.arange(0.0, 100e-9, 5e-12)
+    floors = {"inverted": (0.8e-3, 0.5e-3), "early": (0.3e-3, 0.9e-3), "late": (0.7e-3, 0.7e-3)}
     for case, lead in (("inverted", 90.0), ("early", -90.0), ("late", 90.0)):
-        write_record(tmp_path / f"rotation_{case}.dat", quadrature_columns(time, 2.44e9, 0.5, lead=lead), time)
+        columns = quadrature_columns(time, 2.44e9, 0.5, lead=lead)
+        # The Q seed of the late case arrives after the enable, and its floor is read from its arrival.
+        q_start = 20.1e-9 if case == "late" else 20e-9
+        for name, start, floor in (("i", 20e-9, floors[case][0]), ("q", q_start, floors[case][1])):
+            tank = seeded_tank(time, start, floor, start + 15e-9)
+            columns[f"v(xdut.{name}p)"], columns[f"v(xdut.{name}n)"] = 1.2 + tank / 2, 1.2 - tank / 2
+        write_record(tmp_path / f"rotation_{case}.dat", columns, time)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     rotation()
     result = figures(capsys.readouterr().out)
     assert result["lead_q_inverted_deg"] == pytest.approx(90.0, abs=0.02)
     assert result["lead_q_early_deg"] == pytest.approx(-90.0, abs=0.02)
     assert result["lead_q_late_deg"] == pytest.approx(90.0, abs=0.02)
+    for case, (floor_i, floor_q) in floors.items():
+        assert result[f"seed_floor_i_{case}_mv"] == pytest.approx(floor_i * 1e3, abs=0.02)
+        assert result[f"seed_floor_q_{case}_mv"] == pytest.approx(floor_q * 1e3, abs=0.02)
+
+
+# SEED FLOOR
+@pytest.mark.parametrize("floor_at", [25e-9, 38e-9])
+def test_seed_floor_finds_the_dip_early_or_late(floor_at):
+    from sasqlo_meas.post import seed_floor
+    time = np.arange(0.0, 80e-9, 5e-12)
+    assert seed_floor(time, seeded_tank(time, 20e-9, 0.4e-3, floor_at), 0.0) * 1e3 == pytest.approx(0.4, abs=0.03)
+
+
+def test_seed_floor_of_a_tank_that_never_grows_fails():
+    from sasqlo_meas.post import seed_floor
+    time = np.arange(0.0, 80e-9, 5e-12)
+    with pytest.raises(MeasurementError):
+        seed_floor(time, seeded_tank(time, 20e-9, 0.4e-3, 30e-9, grown=5e-3), 0.0)
