@@ -99,11 +99,13 @@ Required tools, all on the machine:
 | `signoff` | The project's sign-off. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the pending list. |
 | ngspice 45 with XSPICE d_cosim and its Icarus interface (ivlng) | Every bench |
 | Icarus Verilog | The sequencer in d_cosim |
-| IHP SG13G2 kit under `$PDK_ROOT` | Models, cap_cmim, rppd and sg13g2_stdcell netlists |
+| IHP SG13G2 kit under `$PDK_ROOT` | Models, cap_cmim, rppd, device generators, DRC and LVS decks, sg13g2_stdcell netlists |
+| Magic, netgen and KLayout (with `$PYTHON_EXE` holding its Python module) | Drawing, extraction, LVS and DRC of `qvco_core` |
 | Python 3 with numpy and pytest | The waveform meter and its tests (`requirements.txt`) |
 
 Circuits are hand-written SPICE subcircuits. The specification allows xschem or SPICE, and no xschem
-schematic is used.
+schematic is used. `make layout` draws `qvco_core` into `build/layout/qvco_core.gds`, which is never
+committed, and `make layout_png` redraws `doc/qvco_core_layout.png` from it.
 
 ## Files
 
@@ -113,6 +115,10 @@ schematic is used.
 | `rtl/sasqlo_seq.sv` | The sequencer |
 | `benches/` | ngspice testbenches, the mixer load and the d_cosim wrapper of the sequencer |
 | `sasqlo_meas/` | Frequency, phase, amplitude and settling meter, and the figures of each bench |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review and design failures |
-| `tests/` | pytest cases of the meter, with their inputs in `tests/cases/` |
+| `layout/` | The Magic Tcl script that draws `qvco_core`, the EXTBlock marker and the layout plot |
+| `signoff/` | The sign-off configurations (`sasqlo` of kind models, `qvco_core` of kind analog), the locked limits and the list of open items |
+| `crossings/` | The configuration for `make crossings`, which adds the crossing corners |
+| `faults/` | Planted faults, each a patch applied to a copy by sign-off |
+| `tools/` | Bench time sum for the CI log, and the tank-node capacitance of the extraction |
+| `doc/` | Design review, design failures, crossings and the layout plot |
+| `tests/` | pytest cases of the meter and tools, with their inputs in `tests/cases/` |
