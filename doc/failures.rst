@@ -82,6 +82,18 @@ Swapped coupling gates lock in antiphase
    2.29 GHz) rather than in the reversed rotation. The ``function`` row still catches this wiring, but
    through a 180 degree reading rather than -90 degrees.
 
+Frequency drop with the core extracted
+   With ``qvco_core`` drawn and extracted, ``quad`` at typical ran at 2.389 GHz against 2.440 GHz
+   on the schematic, below the 2.40 GHz edge of ``function_typical``. The layout adds about 100 fF to
+   each tank node (37.8 fF of it from the varactor gate bars to vtune). The fixed capacitors went
+   from 28.4 to 27.2 um a side, and the extracted core then ran at 2.438 GHz.
+
+Slow extracted benches
+   The extracted core makes the whole-macro transients about three times slower than the schematic
+   (``quad`` at typical took 4 minutes for a 160 ns record). The ``quad`` and ``tune`` records were
+   cut to 120 and 130 ns, which still leaves 40 ns of settled oscillation after the growth from the
+   seed.
+
 Bias generator
 --------------
 

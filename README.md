@@ -27,58 +27,53 @@ amplitude detector sees both phases, in well under 1 us.
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors, with junction areas from the kit
-and estimated wire loads), not from a model or an extracted layout. Each was made by
-`signoff sim signoff/sasqlo.toml BENCH` on the sources of commit 1dd9ba8, with the bench and corners
-named in the last column. "Worst" is the worst value over the corners that the row covers.
+`qvco_core` is drawn (`layout/qvco_core.tcl`) and its extraction (capacitance only) replaces the
+schematic of the two cores, their coupling pairs and tuning arrays in every bench. Every other block
+is simulated from its schematic (transistors, with the kit's junction areas and estimated wire loads).
+No figure below comes from a model.
 
-| Row | Limit | Worst | Where | Range over corners | Run |
-|---|---|---|---|---|---|
-| tuning_low | at most 2.40 GHz | 2.226 GHz | fast_hot | 2.216 to 2.226 | `tune`, all corners |
-| tuning_high | at least 2.48 GHz | 2.605 GHz | slow_cold | 2.605 to 2.729 | `tune`, all corners |
-| swing | at least 400 mV | 427 mV | fast_hot | 427 to 465 | `tune`, all corners |
-| wakeup | at most 1.0 us | 0.406 us | slow_cold | 0.344 to 0.406 | `wake`, all corners |
-| phase_error | at most 3 deg | 0.66 deg | typical, sample 13 | 0.04 to 0.66 over 20 samples | `quad`, typical with 20 samples |
-| active_current | at most 12 mA | 8.66 mA | typical | | `quad`, typical |
-| powerdown_current | at most 2 uA | 0.36 uA | fast_hot | | `pd`, fast_hot |
-| function_typical | 2.40 to 2.48 GHz | 2.441 GHz | typical | | `wake`, typical |
-| function | 80 to 100 deg | 90.0 deg | every corner | 89.999 to 90.000 | `wake`, all corners |
-| bias_startup | at most 100 ns | 50.3 ns | slow_cold | 22.0 to 50.3 | `bias`, all corners |
-| model_frequency | at most 1% | not built | | | |
-| sequencer_bench, sequencer_reset | 0 | not built | | | |
-| flow_routed, flow_setup, flow_hold | 0 violations, 0 ns | not built | | | |
-| phase_noise (stretch) | at most -112 dBc/Hz | not built | | | |
+The drawn core, from `signoff run signoff/qvco_core.toml` on commit aac0d74 (SIGNOFF PASS):
 
-Rows of the project's own configuration:
+| Figure | Value |
+|---|---|
+| Area | 25938 um2 (109 x 238 um) |
+| DRC (kit's KLayout deck), LVS (netgen) | no error, 62 devices and 11 ports match |
+| Tank-node wiring capacitance, ip, in, qp, qn | 101.74, 101.78, 101.98, 102.01 fF |
+| I against Q, p against n | 0.24 fF, 0.04 fF |
+| core_quadrature (I tank leading Q, extracted core alone) | 90.06 to 90.08 deg over the three corners |
 
-| Row | Limit | Worst | Range over corners | Run |
+Figures of the whole macro with the core extracted, from `signoff sim signoff/sasqlo.toml BENCH` on the
+sources of commit aac0d74, except where the run names another netlist:
+
+| Row | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|
-| rotation_q_inverted | 80 to 100 deg | 90.05 deg | 90.04 to 90.05 | `rotation`, all corners |
-| rotation_q_early | 80 to 100 deg | 90.05 deg | 90.04 to 90.05 | `rotation`, all corners |
-| rotation_q_late | 80 to 100 deg | 90.05 deg | 90.04 to 90.05 | `rotation`, all corners |
-| bias_loop_stability | at most 1.10 | 1.00 | 1.00 at every corner | `bias`, all corners |
-| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.937 mV | 0.937 to 0.975 | `wake`, all corners |
+| function_typical | 2.40 to 2.48 GHz | 2.438 GHz (nominal setting) | extracted core | `quad`, typical |
+| active_current | at most 12 mA | 11.12 mA | extracted core | `quad`, typical |
+| phase_error | at most 3 deg | 0.56 deg worst of the first 15 samples, 0.084 deg without mismatch | extracted core | `quad`, typical, 20 samples (CI run of aac0d74) |
+| powerdown_current | at most 2 uA | 0.44 uA | extracted core | `pd`, fast_hot |
+| tuning_low, tuning_high | at most 2.40, at least 2.48 GHz | 2.230 and 2.586 GHz at the worst corner | schematic | `tune`, all corners, on the sources of 32031e3 before its detector change and before aac0d74 resized the fixed capacitors |
+| swing | at least 400 mV | 553 mV (fast_hot) | schematic | `tune`, all corners, same runs |
+| wakeup | at most 1.0 us | 0.313 us at typical | schematic | `wake`, typical, on the sources of 32031e3 before its buffer and detector changes |
+| detector_assert_mismatch | at least 0 mV | 110 mV least margin over 20 samples | schematic | `detector_margin` |
+| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.34 to 2.70 mA over 20 samples | schematic | `bias_currents` |
 
-Other figures from the same runs:
+The CI run of commit aac0d74 (`bash .ci/run` in a clean clone with an empty HOME) had not finished
+when these figures were written. Its log prints every row at every corner with the extracted core,
+and `signoff/pending` lists what is not met. Only SIGNOFF PASS, the last line of `signoff run`,
+means signed off.
 
-| Figure | typical | slow_cold | fast_hot | Run |
-|---|---|---|---|---|
-| Band coverage, vtune 0.2 to 1.0 V (codes 0 to 3) | 9.1, 8.7, 8.3, 8.0% | 5.3, 5.1, 5.0, 4.9% | 12.0, 11.3, 10.7, 10.1% | `tune` |
-| Band code 2 (nominal), vtune 0.2 to 1.0 V | 2.283 to 2.480 GHz | 2.297 to 2.415 GHz | 2.285 to 2.543 GHz | `tune` |
-| LO frequency after wake-up, band code 2, vtune 0.6 V | 2.441 GHz | 2.395 GHz | 2.463 GHz | `wake` |
-| ready after pd release | 375 ns | 406 ns | 344 ns | `wake` |
-| Loaded tank resonance, coupling m, loaded Q | 2.382 GHz, 0.40, 8.4 | | | `quad` |
-| Core current a core, zero swing and running | 1.99 and 2.15 mA | | | `quad` |
-| Phase error with 0.25% extra capacitance on the I tank | 0.15 deg | | | `make skew` on the sources of commit 830edef |
+Other figures:
 
-The CI run of commit f6b3bdf (`bash .ci/run` in a clean clone with an empty HOME, 24 minutes on
-8 cores) gave the same figures. It ended SIGNOFF OPEN, with 16 of 22 rows met and the six rows whose
-parts are not built on the pending list.
+| Figure | Value | Run |
+|---|---|---|
+| Phase error per percent of extra capacitance on the I tank | 0.27 and 0.28 deg for plus and minus 1% | `make skew`, schematic, on the sources of 32031e3 before its detector change |
+| Core current a core, zero swing and running | 2.59 and 2.78 mA | `quad`, typical, extracted core |
+| Lowest seed envelope in `wake` (I, Q) | 0.77 and 1.45 mV | `wake`, typical, schematic, same run as wakeup |
+| Crossings | every locked row met, see `doc/crossings.rst` | `make crossings`, schematic |
 
-The effective coupling m of 0.40 is below the 0.5 that the plan asked for, yet the phase error over
-20 mismatch samples and with a 0.25% tank skew stays well inside the limit. Only SIGNOFF PASS, the last
-line of `signoff run`, means signed off. Every row that is not met yet, and every part not built yet,
-stands in `signoff/pending`.
+Band coverage at slow_cold fell to 4.2 to 4.3% a band with the larger swing, and the overlap of band
+codes 0 and 1 there is 0.7% of the frequency, short of the 1% that the design aims at. The tuning rows
+are met because the bands still join.
 
 ## Set-up and use
 
