@@ -51,8 +51,8 @@ sources of commit aac0d74, except where the run names another netlist:
 | active_current | at most 12 mA | 11.12 mA | extracted core | `quad`, typical |
 | phase_error | at most 3 deg | 0.56 deg worst of the first 15 samples, 0.084 deg without mismatch | extracted core | `quad`, typical, 20 samples (CI run of aac0d74) |
 | powerdown_current | at most 2 uA | 0.44 uA | extracted core | `pd`, fast_hot |
-| tuning_low, tuning_high | at most 2.40, at least 2.48 GHz | 2.230 and 2.586 GHz at the worst corner | schematic | `tune`, all corners, on the sources of 32031e3 before its detector change and before aac0d74 resized the fixed capacitors |
-| swing | at least 400 mV | 553 mV (fast_hot) | schematic | `tune`, all corners, same runs |
+| tuning_low, tuning_high | at most 2.40, at least 2.48 GHz | 2.247 GHz (fast_hot) and 2.567 GHz (slow_cold) | extracted core | `tune`, all corners (CI run of aac0d74) |
+| swing | at least 400 mV | 541 mV (fast_hot), 592 and 622 mV at typical and slow_cold | extracted core | `tune`, all corners (CI run of aac0d74) |
 | wakeup | at most 1.0 us | 0.313 us at typical | schematic | `wake`, typical, on the sources of 32031e3 before its buffer and detector changes |
 | detector_assert_mismatch | at least 0 mV | 110 mV least margin over 20 samples | schematic | `detector_margin` |
 | bias_buffer_mismatch | 2.28 to 2.79 mA | 2.34 to 2.70 mA over 20 samples | schematic | `bias_currents` |
