@@ -85,14 +85,16 @@ Swapped coupling gates lock in antiphase
 Frequency drop with the core extracted
    With ``qvco_core`` drawn and extracted, ``quad`` at typical ran at 2.389 GHz against 2.440 GHz
    on the schematic, below the 2.40 GHz edge of ``function_typical``. The layout adds about 100 fF to
-   each tank node (37.8 fF of it from the varactor gate bars to vtune). The fixed capacitors went
-   from 28.4 to 27.2 um a side, and the extracted core then ran at 2.438 GHz.
+   each tank node (37.8 fF of it from the varactor gate bars to vtune). With fixed capacitors of
+   27.2 um instead of 28.4 um a side the extracted core ran at 2.438 GHz. The schematic keeps 28.4 um
+   while the macro's benches still run the schematic core (next entry).
 
 Slow extracted benches
    The extracted core makes the whole-macro transients about three times slower than the schematic
    (``quad`` at typical took 4 minutes for a 160 ns record). The ``quad`` and ``tune`` records were
    cut to 120 and 130 ns, which still leaves 40 ns of settled oscillation after the growth from the
-   seed.
+   seed. ``wake`` (1.25 us) did not finish within 30 minutes at any corner in the CI run of aac0d74,
+   so the macro's benches went back to the schematic core. This is still open.
 
 Bias generator
 --------------

@@ -27,10 +27,13 @@ amplitude detector sees both phases, in well under 1 us.
 
 ## Results
 
-`qvco_core` is drawn (`layout/qvco_core.tcl`) and its extraction (capacitance only) replaces the
-schematic of the two cores, their coupling pairs and tuning arrays in every bench. Every other block
-is simulated from its schematic (transistors, with the kit's junction areas and estimated wire loads).
-No figure below comes from a model.
+`qvco_core` is drawn (`layout/qvco_core.tcl`) and signed off alone in `signoff/qvco_core.toml`.
+The macro's configuration, `signoff/sasqlo.toml`, still simulates every block from its schematic
+(transistors, with the kit's junction areas and estimated wire loads). With the extracted core in
+its place, the CI run of aac0d74 gave the figures marked "extracted core" below, but `wake` did not
+finish within its 30-minute limit at any corner, so the core's layout is not yet used there. That
+run had fixed capacitors of 27.2 um, which centre the extracted core on 2.44 GHz, and the schematic
+now has 28.4 um again. No figure below comes from a model.
 
 The drawn core, from `signoff run signoff/qvco_core.toml` on commit aac0d74 (SIGNOFF PASS):
 
@@ -57,10 +60,11 @@ sources of commit aac0d74, except where the run names another netlist:
 | detector_assert_mismatch | at least 0 mV | 110 mV least margin over 20 samples | schematic | `detector_margin` |
 | bias_buffer_mismatch | 2.28 to 2.79 mA | 2.34 to 2.70 mA over 20 samples | schematic | `bias_currents` |
 
-The CI run of commit aac0d74 (`bash .ci/run` in a clean clone with an empty HOME) had not finished
-when these figures were written. Its log prints every row at every corner with the extracted core,
-and `signoff/pending` lists what is not met. Only SIGNOFF PASS, the last line of `signoff run`,
-means signed off.
+The CI run of commit aac0d74 (`bash .ci/run` in a clean clone with an empty HOME, extracted core)
+ended SIGNOFF FAIL on the `wake` time-outs, on the rotation Q floor with the inverted seed at
+slow_cold (0.37 mV against 0.5 mV) and on one bias mismatch sample (2.273 mA against 2.28 mA).
+`signoff/pending` lists what is not met. Only SIGNOFF PASS, the last line of `signoff run`, means
+signed off.
 
 Other figures:
 
