@@ -35,7 +35,9 @@ Seed rung down before the tails conducted
 Seed read 1 ns after the edge
    Once the tails ran from the ``core_en`` edge, the coupling had moved energy between the tanks
    within a nanosecond, and the reading 1 ns after the edge gave 0.78 and 2.1 mV. The seed is now each
-   tank's first peak within 0.3 ns of the edge, and the seed capacitors went from 3.0 to 2.8 fF.
+   tank's first peak within 0.2 ns of its arrival, and the seed capacitors went from 3.0 to 2.8 fF.
+   A window fixed at 0.3 ns from the ``core_en`` edge read 0.03 mV at slow_cold, where the seed arrives
+   later. At fast_hot the seed reads 1.33 and 1.40 mV, above the 1.2 mV row, which is still open.
 
 Buffer swing short at slow_cold
    With the cores on the constant-gm current, ``tune`` at slow_cold gave 329 mV at the buffers in band

@@ -13,7 +13,7 @@ CENTRE_GHZ = 2.44
 STEADY_WINDOW = 40e-9
 SETTLE_WINDOW = (1.1e-6, 1.2e-6)
 SETTLE_TOLERANCE = 0.1
-SEED_WINDOW = 0.3e-9
+SEED_WINDOW = 0.2e-9
 GROWN_MV = 10.0
 ARRIVED_MV = 0.2
 ROTATION_ENABLE = 20e-9
@@ -147,6 +147,15 @@ def rotation():
             emit(f"seed_floor_{name}_{case}_mv", seed_floor(time, tank, ROTATION_ENABLE) * 1e3)
 
 
+def seed_peak(time, tank, start):
+    """Peak of a seeded tank over SEED_WINDOW from the seed's arrival after start."""
+    arrived = np.nonzero((time >= start) & (np.abs(tank) >= ARRIVED_MV * 1e-3))[0]
+    if not len(arrived):
+        raise MeasurementError(f"no seed of {ARRIVED_MV} mV arrives")
+    begin = time[arrived[0]]
+    return float(np.max(np.abs(tank[(time >= begin) & (time <= begin + SEED_WINDOW)])))
+
+
 def seed_floor(time, tank, start):
     """Lowest envelope of a seeded tank from the seed's arrival after start to its growth past GROWN_MV.
 
@@ -181,11 +190,11 @@ def wake():
         emit(f"settle_{name}_ns", (settled[-1] - release) * 1e9)
 
     # The tails run from the core_en edge, so within a nanosecond the coupling has already moved
-    # energy between the tanks. The seed is read as each tank's first peak after the edge.
-    after_edge = (time >= core_on) & (time <= core_on + SEED_WINDOW)
+    # energy between the tanks. The seed is read as each tank's first peak, within half a period
+    # of its arrival.
     for name in ("i", "q"):
         tank = np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n"))
-        emit(f"seed_{name}_mv", np.max(np.abs(tank[after_edge])) * 1e3)
+        emit(f"seed_{name}_mv", seed_peak(time, tank, core_on) * 1e3)
         emit(f"seed_floor_{name}_mv", seed_floor(time, tank, core_on) * 1e3)
 
     steady = time >= SETTLE_WINDOW[0]
