@@ -56,7 +56,10 @@ sources of commit aac0d74, except where the run names another netlist:
 | powerdown_current | at most 2 uA | 0.44 uA | extracted core | `pd`, fast_hot |
 | tuning_low, tuning_high | at most 2.40, at least 2.48 GHz | 2.247 GHz (fast_hot) and 2.567 GHz (slow_cold) | extracted core | `tune`, all corners (CI run of aac0d74) |
 | swing | at least 400 mV | 541 mV (fast_hot), 592 and 622 mV at typical and slow_cold | extracted core | `tune`, all corners (CI run of aac0d74) |
-| wakeup | at most 1.0 us | 0.313 us at typical | schematic | `wake`, typical, on the sources of 32031e3 before its buffer and detector changes |
+| wakeup | at most 1.0 us | 0.313 us at every corner (ready at 312.6 to 312.7 ns, settled by 234 ns) | schematic | `wake`, all corners, on the sources of b83b283 |
+| function | 80 to 100 deg | 89.997 to 89.999 deg | schematic | `wake`, all corners, same runs |
+| function_typical | 2.40 to 2.48 GHz | 2.440 GHz | schematic | `wake`, typical, same run |
+| rotation_q_inverted, _early, _late | 80 to 100 deg | 90.01 to 90.04 deg | schematic | `rotation`, all corners, on the sources of b83b283 |
 | detector_assert_mismatch | at least 0 mV | 110 mV least margin over 20 samples | schematic | `detector_margin` |
 | bias_buffer_mismatch | 2.28 to 2.79 mA | 2.34 to 2.70 mA over 20 samples | schematic | `bias_currents` |
 
@@ -72,7 +75,7 @@ Other figures:
 |---|---|---|
 | Phase error per percent of extra capacitance on the I tank | 0.27 and 0.28 deg for plus and minus 1% | `make skew`, schematic, on the sources of 32031e3 before its detector change |
 | Core current a core, zero swing and running | 2.59 and 2.78 mA | `quad`, typical, extracted core |
-| Lowest seed envelope in `wake` (I, Q) | 0.77 and 1.45 mV | `wake`, typical, schematic, same run as wakeup |
+| Lowest seed envelope in `wake` (I, Q) | 0.66 to 0.84 mV and 1.68 to 2.12 mV over the corners | `wake`, all corners, schematic, same runs as wakeup |
 | Crossings | every locked row met, see `doc/crossings.rst` | `make crossings`, schematic |
 
 Band coverage at slow_cold fell to 4.2 to 4.3% a band with the larger swing, and the overlap of band
