@@ -103,7 +103,8 @@ figures are those of ``signoff/sasqlo.toml``.
        only the footer. ``wake`` and ``rotation`` print each tank's lowest envelope between its seed
        and its growth past 10 mV.
      - rows wake_seed_floor_i, wake_seed_floor_q and rotation_seed_floor_*. The two rows of the
-       early Q seed stay pending: that seed lies almost wholly in the opposite rotation.
+       early Q seed, and the Q row of the inverted seed at slow_cold (0.48 mV), stay pending: those
+       seeds put much or most of their energy in the opposite rotation.
    * - 13
      - ``tune`` with slow and with fast MOS at 1.08 V and 85 C gave buffer swings of 308 and 358 mV.
      - serious
