@@ -45,29 +45,36 @@ The drawn core, from `signoff run signoff/qvco_core.toml` on commit aac0d74 (SIG
 | I against Q, p against n | 0.24 fF, 0.04 fF |
 | core_quadrature (I tank leading Q, extracted core alone) | 90.06 to 90.08 deg over the three corners |
 
-Figures of the whole macro with the core extracted, from `signoff sim signoff/sasqlo.toml BENCH` on the
-sources of commit aac0d74, except where the run names another netlist:
+Figures of the whole macro on the schematic, from the CI run of commit 61d4c7c (`bash .ci/run` in a
+clean clone with an empty HOME). "Worst" is over the corners or samples that the row covers.
 
-| Row | Limit | Figure | Netlist | Run |
+| Row | Limit | Worst | Range | Run |
 |---|---|---|---|---|
-| function_typical | 2.40 to 2.48 GHz | 2.438 GHz (nominal setting) | extracted core | `quad`, typical |
-| active_current | at most 12 mA | 11.12 mA | extracted core | `quad`, typical |
-| phase_error | at most 3 deg | 0.56 deg worst of the first 15 samples, 0.084 deg without mismatch | extracted core | `quad`, typical, 20 samples (CI run of aac0d74) |
-| powerdown_current | at most 2 uA | 0.44 uA | extracted core | `pd`, fast_hot |
-| tuning_low, tuning_high | at most 2.40, at least 2.48 GHz | 2.247 GHz (fast_hot) and 2.567 GHz (slow_cold) | extracted core | `tune`, all corners (CI run of aac0d74) |
-| swing | at least 400 mV | 541 mV (fast_hot), 592 and 622 mV at typical and slow_cold | extracted core | `tune`, all corners (CI run of aac0d74) |
-| wakeup | at most 1.0 us | 0.313 us at every corner (ready at 312.6 to 312.7 ns, settled by 234 ns) | schematic | `wake`, all corners, on the sources of b83b283 |
-| function | 80 to 100 deg | 89.997 to 89.999 deg | schematic | `wake`, all corners, same runs |
-| function_typical | 2.40 to 2.48 GHz | 2.440 GHz | schematic | `wake`, typical, same run |
-| rotation_q_inverted, _early, _late | 80 to 100 deg | 90.01 to 90.04 deg | schematic | `rotation`, all corners, on the sources of b83b283 |
-| detector_assert_mismatch | at least 0 mV | 110 mV least margin over 20 samples | schematic | `detector_margin` |
-| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.34 to 2.70 mA over 20 samples | schematic | `bias_currents` |
+| tuning_low | at most 2.40 GHz | 2.230 GHz (fast_hot) | 2.224 to 2.230 | `tune`, all corners |
+| tuning_high | at least 2.48 GHz | 2.586 GHz (slow_cold) | 2.586 to 2.715 | `tune`, all corners |
+| swing | at least 400 mV | 548 mV | 548 to 628 | `tune`, all corners |
+| wakeup | at most 1.0 us | 0.313 us | 0.3126 to 0.3127 | `wake`, all corners |
+| phase_error | at most 3 deg | 0.51 deg | 0.004 to 0.51 over 20 samples | `quad`, typical |
+| active_current | at most 12 mA | 11.15 mA | | `quad`, typical |
+| powerdown_current | at most 2 uA | 0.44 uA | | `pd`, fast_hot |
+| function | 80 to 100 deg | 89.997 deg | 89.997 to 89.999 | `wake`, all corners |
+| function_typical | 2.40 to 2.48 GHz | 2.440 GHz | | `wake`, typical |
+| bias_startup | at most 100 ns | 50.5 ns (slow_cold) | 22.3 to 50.5 | `bias`, all corners |
+| detector_assert_mismatch | at least 0 mV | 110 mV | 110 to 169 over 20 samples | `detector_margin`, typical |
+| detector_off_mismatch | at least 0 mV | 251 mV | 251 to 310 over 20 samples | `detector_margin`, typical |
+| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.344 mA | 2.344 to 2.698 over 20 samples | `bias_currents`, typical |
+| bias_core_mismatch | 2.34 to 2.86 mA | 2.471 mA | 2.471 to 2.738 over 20 samples | `bias_currents`, typical |
+| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 1.33 and 1.40 mV at fast_hot, not met | 0.84 to 1.40 | `wake`, all corners |
+| rotation_seed_floor_q_inverted | at least 0.5 mV | 0.48 mV at slow_cold, not met | 0.48 to 0.75 | `rotation`, all corners |
+| rotation_seed_floor_i_early, _q_early | at least 0.5 mV | 0.11 and 0.16 mV, not met | 0.11 to 0.48 | `rotation`, all corners |
 
-The CI run of commit aac0d74 (`bash .ci/run` in a clean clone with an empty HOME, extracted core)
-ended SIGNOFF FAIL on the `wake` time-outs, on the rotation Q floor with the inverted seed at
-slow_cold (0.37 mV against 0.5 mV) and on one bias mismatch sample (2.273 mA against 2.28 mA).
-`signoff/pending` lists what is not met. Only SIGNOFF PASS, the last line of `signoff run`, means
-signed off.
+That run ended SIGNOFF FAIL only on a pending row (bias_buffer_mismatch) under which nothing failed,
+and the row was then removed. Every other failure is on `signoff/pending`. The model, logic bench,
+flow and phase-noise rows are not built.
+
+With the extracted core in place of the schematic (CI run of aac0d74, fixed capacitors of 27.2 um),
+`tune` gave tuning edges of 2.247 and 2.567 GHz and a worst swing of 541 mV, and `quad` at typical gave
+2.438 GHz, 11.12 mA and 0.084 deg without mismatch. `wake` did not finish within 30 minutes there.
 
 Other figures:
 
