@@ -29,19 +29,18 @@ amplitude detector sees both phases, in well under 1 us.
 
 `qvco_core` is drawn (`layout/qvco_core.tcl`) and signed off alone in `signoff/qvco_core.toml`.
 The macro's configuration, `signoff/sasqlo.toml`, still simulates every block from its schematic
-(transistors, with the kit's junction areas and estimated wire loads). With the extracted core in
-its place, the CI run of aac0d74 gave the figures marked "extracted core" below, but `wake` did not
-finish within its 30-minute limit at any corner, so the core's layout is not yet used there. That
-run had fixed capacitors of 27.2 um, which centre the extracted core on 2.44 GHz, and the schematic
-now has 28.4 um again. No figure below comes from a model.
+(transistors, with the kit's junction areas and estimated wire loads), because `wake` on the
+extracted core did not finish within its 30-minute limit (last paragraph of this section). No figure
+below comes from a model.
 
-The drawn core, from `signoff run signoff/qvco_core.toml` on commit aac0d74 (SIGNOFF PASS):
+The drawn core, from `signoff run signoff/qvco_core.toml` in the CI run of commit 61d4c7c (SIGNOFF
+PASS), and the tank capacitances from `tools/tank_caps.py` on its extraction:
 
 | Figure | Value |
 |---|---|
 | Area | 25938 um2 (109 x 238 um) |
 | DRC (kit's KLayout deck), LVS (netgen) | no error, 62 devices and 11 ports match |
-| Tank-node wiring capacitance, ip, in, qp, qn | 101.74, 101.78, 101.98, 102.01 fF |
+| Tank-node wiring capacitance, ip, in, qp, qn | 102.00, 102.04, 102.24, 102.27 fF |
 | I against Q, p against n | 0.24 fF, 0.04 fF |
 | core_quadrature (I tank leading Q, extracted core alone) | 90.06 to 90.08 deg over the three corners |
 
