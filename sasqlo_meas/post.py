@@ -147,12 +147,17 @@ def rotation():
             emit(f"seed_floor_{name}_{case}_mv", seed_floor(time, tank, ROTATION_ENABLE) * 1e3)
 
 
+def first_reaching(time, tank, start, millivolts):
+    """First time after start that the tank difference reaches millivolts."""
+    reached = np.nonzero((time >= start) & (np.abs(tank) >= millivolts * 1e-3))[0]
+    if not len(reached):
+        raise MeasurementError(f"the tank never reaches {millivolts} mV")
+    return time[reached[0]]
+
+
 def seed_peak(time, tank, start):
     """Peak of a seeded tank over SEED_WINDOW from the seed's arrival after start."""
-    arrived = np.nonzero((time >= start) & (np.abs(tank) >= ARRIVED_MV * 1e-3))[0]
-    if not len(arrived):
-        raise MeasurementError(f"no seed of {ARRIVED_MV} mV arrives")
-    begin = time[arrived[0]]
+    begin = first_reaching(time, tank, start, ARRIVED_MV)
     return float(np.max(np.abs(tank[(time >= begin) & (time <= begin + SEED_WINDOW)])))
 
 
@@ -162,12 +167,9 @@ def seed_floor(time, tank, start):
     The seed has arrived once the tank difference first reaches ARRIVED_MV. A seed that rings down
     before the tail conducts leaves a low floor, so start-up then grows from a residue rather than
     from the seed."""
-    after = time >= start
-    arrived = np.nonzero(after & (np.abs(tank) >= ARRIVED_MV * 1e-3))[0]
-    grown = np.nonzero(after & (np.abs(tank) >= GROWN_MV * 1e-3))[0]
-    if not len(arrived) or not len(grown):
-        raise MeasurementError(f"the tank never reaches {ARRIVED_MV} and {GROWN_MV} mV")
-    window = (time >= time[arrived[0]]) & (time <= time[grown[0]])
+    arrived = first_reaching(time, tank, start, ARRIVED_MV)
+    grown = first_reaching(time, tank, start, GROWN_MV)
+    window = (time >= arrived) & (time <= grown)
     _, values = envelope(time[window], tank[window], level=0.0)
     return float(values.min())
 
