@@ -20,7 +20,7 @@ $(BUILD)/sasqlo_seq.vvp: rtl/sasqlo_seq.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(BUILD)/layout/qvco_core.gds
+layout: $(BUILD)/layout/qvco_core.gds $(BUILD)/layout/qvco_core.pex.spice
 
 $(BUILD)/layout/qvco_core.gds: layout/qvco_core.tcl layout/extblock.py
 	mkdir -p $(BUILD)/layout
@@ -28,6 +28,15 @@ $(BUILD)/layout/qvco_core.gds: layout/qvco_core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl > $(BUILD)/layout/magic.log 2>&1 </dev/null
 	test -s $@ || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic writes every finger as its own transistor, and the kit's model then gives each 5 um
+# finger up to a fifth more gate capacitance than it has inside a multi-finger device, so the
+# fingers are merged back into one transistor with ng, as in the schematic.
+$(BUILD)/layout/qvco_core.pex.spice: $(BUILD)/layout/qvco_core.gds layout/extract.tcl layout/merge_fingers.py circuits/qvco_core.sp
+	rm -f $@ $(BUILD)/layout/qvco_core.ext.spice
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 </dev/null
+	test -s $(BUILD)/layout/qvco_core.ext.spice || { tail -n 20 $(BUILD)/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/layout/qvco_core.ext.spice circuits/qvco_core.sp $@
 
 layout_png: doc/qvco_core_layout.png
 

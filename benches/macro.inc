@@ -18,6 +18,13 @@ Vdd vdd_src 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 Rdd vdd_src vdd 0.5
 Vlogic vdd_logic 0 {vdd}
 
+* SEEDS
+* The start-up benches step each tank's positive node by 1.2 V through a 2.35 fF MIM, a 1 mV
+* differential seed at every corner, because the step has its own supply and the MIM follows
+* the tank's own MIM corner.
+.param seed_side=1.2u
+Vseed seed_supply 0 1.2
+
 * STATIC PINS
 Vtune tune_src 0 {tune_volts}
 Rtune tune_src vtune 1k

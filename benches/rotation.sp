@@ -11,14 +11,13 @@ Ven enable_src 0 pulse(0 {vdd} {enable_at} 100p 100p 1 2)
 Xen core_en enable_src vdd_logic 0 sg13g2_buf_4
 
 * SEEDS
-* 3.0 fF puts close to 1 mV across a tank when its source steps by vdd.
 .param enable_at=20n quarter_period=102.5p q_quarters=0 q_sign=1
-Vseed_i seed_i 0 pulse(0 {vdd} {enable_at} 20p 20p 1 2)
-Cseed_i seed_i xdut.ip 3.0f
-Vseed_qp seed_qp 0 pulse(0 {vdd*(q_sign>0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
-Cseed_qp seed_qp xdut.qp 3.0f
-Vseed_qn seed_qn 0 pulse(0 {vdd*(q_sign<0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
-Cseed_qn seed_qn xdut.qn 3.0f
+Vseed_i seed_i 0 pulse(0 1.2 {enable_at} 20p 20p 1 2)
+Xseed_i seed_i xdut.ip cap_cmim w={seed_side} l={seed_side}
+Vseed_qp seed_qp 0 pulse(0 {1.2*(q_sign>0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
+Xseed_qp seed_qp xdut.qp cap_cmim w={seed_side} l={seed_side}
+Vseed_qn seed_qn 0 pulse(0 {1.2*(q_sign<0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
+Xseed_qn seed_qn xdut.qn cap_cmim w={seed_side} l={seed_side}
 
 .control
 set wr_singlescale

@@ -22,10 +22,10 @@ Vpd pd_src 0 pwl(0 {vdd} 94n {vdd} 94.5n 0)
 Rpd pd_src pd 1k
 
 * SEEDS
-* A copy of core_en steps each tank's positive node through 2.8 fF, close to 1 mV across the tank at its first peak.
-Xcopy core_en_copy core_en vdd 0 sg13g2_buf_1
-Cseed_i core_en_copy xdut.ip 2.8f
-Cseed_q core_en_copy xdut.qp 2.8f
+* A copy of core_en steps each tank's positive node, so the seed lands when the cores start.
+Xcopy core_en_copy core_en seed_supply 0 sg13g2_buf_1
+Xseed_i core_en_copy xdut.ip cap_cmim w={seed_side} l={seed_side}
+Xseed_q core_en_copy xdut.qp cap_cmim w={seed_side} l={seed_side}
 
 .control
 set wr_singlescale

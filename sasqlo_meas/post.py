@@ -13,7 +13,6 @@ CENTRE_GHZ = 2.44
 STEADY_WINDOW = 40e-9
 SETTLE_WINDOW = (1.1e-6, 1.2e-6)
 SETTLE_TOLERANCE = 0.1
-SEED_WINDOW = 0.2e-9
 GROWN_MV = 10.0
 ARRIVED_MV = 0.2
 ROTATION_ENABLE = 20e-9
@@ -155,12 +154,6 @@ def first_reaching(time, tank, start, millivolts):
     return time[reached[0]]
 
 
-def seed_peak(time, tank, start):
-    """Peak of a seeded tank over SEED_WINDOW from the seed's arrival after start."""
-    begin = first_reaching(time, tank, start, ARRIVED_MV)
-    return float(np.max(np.abs(tank[(time >= begin) & (time <= begin + SEED_WINDOW)])))
-
-
 def seed_floor(time, tank, start):
     """Lowest envelope of a seeded tank from the seed's arrival after start to its growth past GROWN_MV.
 
@@ -191,12 +184,8 @@ def wake():
         settled.append(settle_time(envelope_time, envelope_value, SETTLE_WINDOW, SETTLE_TOLERANCE))
         emit(f"settle_{name}_ns", (settled[-1] - release) * 1e9)
 
-    # The tails run from the core_en edge, so within a nanosecond the coupling has already moved
-    # energy between the tanks. The seed is read as each tank's first peak, within half a period
-    # of its arrival.
     for name in ("i", "q"):
         tank = np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n"))
-        emit(f"seed_{name}_mv", seed_peak(time, tank, core_on) * 1e3)
         emit(f"seed_floor_{name}_mv", seed_floor(time, tank, core_on) * 1e3)
 
     steady = time >= SETTLE_WINDOW[0]

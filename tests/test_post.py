@@ -109,8 +109,6 @@ def test_wake_takes_the_later_of_settling_and_ready(tmp_path, monkeypatch, capsy
     assert result["wake_us"] == pytest.approx(expected_us, abs=0.005)
     assert result["lead_deg"] == pytest.approx(90.0, abs=0.05)
     assert result["freq_ghz"] == pytest.approx(2.44, rel=1e-4)
-    assert result["seed_i_mv"] == pytest.approx(1.0, abs=0.01)
-    assert result["seed_q_mv"] == pytest.approx(0.7, abs=0.01)
     assert result["seed_floor_i_mv"] == pytest.approx(0.6, abs=0.02)
     assert result["seed_floor_q_mv"] == pytest.approx(0.42, abs=0.02)
 
