@@ -29,7 +29,7 @@ alterparam q_sign = -1
 alterparam q_quarters = 0
 reset
 save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn
-tran 5p 250n 0 5p
+tran 5p 120n 0 5p
 wrdata rotation_inverted.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 destroy all
 
@@ -38,7 +38,7 @@ alterparam q_sign = 1
 alterparam q_quarters = -1
 reset
 save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn
-tran 5p 250n 0 5p
+tran 5p 120n 0 5p
 wrdata rotation_early.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 destroy all
 
@@ -46,7 +46,7 @@ destroy all
 alterparam q_quarters = 1
 reset
 save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn
-tran 5p 250n 0 5p
+tran 5p 120n 0 5p
 wrdata rotation_late.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .endc
 .end

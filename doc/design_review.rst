@@ -55,11 +55,12 @@ figures are those of ``signoff/sasqlo.toml``.
      - A 1 mV seed at t = 0 in ``wake`` decays long before ``core_en`` rises, so start-up would come
        from round-off.
      - serious
-     - ``wake`` injects the seed at the ``core_en`` edge through small bench capacitors driven by a copy
-       of ``core_en``, and prints each tank's difference 1 ns after the edge. ``tune`` and ``quad`` solve
-       the operating point with the seed as an initial condition.
-     - ``wake`` (``seed_i_mv``, ``seed_q_mv``); ``rotation`` with the Q seed inverted; rows wakeup,
-       function, rotation_q_inverted
+     - ``wake`` injects the seed at the ``core_en`` edge through a 2.35 fF cap_cmim on each tank,
+       stepped by a copy of ``core_en`` from its own 1.2 V supply. The ``seed`` bench makes the same
+       step with the cores held off and reads each tank's first peak. ``tune`` and ``quad`` solve the
+       operating point with the seed as an initial condition.
+     - ``seed`` at every corner (rows wake_seed_i, wake_seed_q); ``wake`` seed floors; ``rotation``
+       with the Q seed inverted; rows wakeup, function, rotation_q_inverted
    * - 7
      - A strong-inversion beta-multiplier current halves at slow_cold, so a buffer biased from it
        swings only 0.32 to 0.39 V.
@@ -102,9 +103,10 @@ figures are those of ``signoff/sasqlo.toml``.
      - The tail gates take their bias from ``vb`` as soon as ``bias_en`` rises, and ``core_en`` drives
        only the footer. ``wake`` and ``rotation`` print each tank's lowest envelope between its seed
        and its growth past 10 mV.
-     - rows wake_seed_floor_i, wake_seed_floor_q and rotation_seed_floor_*. The two rows of the
-       early Q seed, and the Q row of the inverted seed at slow_cold (0.48 mV), stay pending: those
-       seeds put much or most of their energy in the opposite rotation.
+     - rows wake_seed_floor_i, wake_seed_floor_q and rotation_seed_floor_*. In ``rotation`` the floors
+       of the inverted seed (I and Q), of the I tank with an early Q seed and of the Q tank with a
+       late one stay pending: those seeds put much of their energy in the opposite rotation. Three
+       recorded attempts are in the design failure notes.
    * - 13
      - ``tune`` with slow and with fast MOS at 1.08 V and 85 C gave buffer swings of 308 and 358 mV.
      - serious
@@ -133,8 +135,10 @@ figures are those of ``signoff/sasqlo.toml``.
      - Faults aimed at long benches and the added parts would take CI past 40 minutes, and a 2-core
        machine must finish within 120 minutes.
      - serious
-     - Faults aim at ``rotation`` and LVS. ``tune`` and ``quad`` were shortened to the settled part
-       of their records. The CI log prints the summed bench time.
+     - The swapped Q coupling aims at ``rotation`` (120 ns records) in the macro and at
+       ``core_start`` in ``qvco_core``, and the broken connection at LVS. ``tune`` and ``quad`` were
+       shortened to the settled part of their records, and the extracted core's fingers are merged
+       into one transistor each. The CI log prints the summed bench time.
      - ``tools/bench_times.py`` in the CI log
    * - 18
      - The coupling m from the frequency offset rests on a resonance with the cores off and

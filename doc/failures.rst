@@ -34,10 +34,13 @@ Seed rung down before the tails conducted
 
 Seed read 1 ns after the edge
    Once the tails ran from the ``core_en`` edge, the coupling had moved energy between the tanks
-   within a nanosecond, and the reading 1 ns after the edge gave 0.78 and 2.1 mV. The seed is now each
-   tank's first peak within 0.2 ns of its arrival, and the seed capacitors went from 3.0 to 2.8 fF.
-   A window fixed at 0.3 ns from the ``core_en`` edge read 0.03 mV at slow_cold, where the seed arrives
-   later. At fast_hot the seed reads 1.33 and 1.40 mV, above the 1.2 mV row, which is still open.
+   within a nanosecond, and the reading 1 ns after the edge gave 0.78 and 2.1 mV. Reading each tank's
+   first peak within 0.2 ns of the seed's arrival did no better. That peak already holds the growth
+   of running cores, and it spread from 0.81 mV at slow_cold to 1.55 mV at fast_hot on the extracted
+   core, also because the seed step followed the supply and its ideal capacitor did not follow the
+   MIM corner. The seed now steps from its own 1.2 V supply through a 2.35 fF cap_cmim, and the
+   ``seed`` bench reads the kick with the cores held off. It gives 0.99 to 1.03 mV at the three
+   corners, and ``wake`` keeps the floor rows, which show that the seed survives until the growth.
 
 Buffer swing short at slow_cold
    With the cores on the constant-gm current, ``tune`` at slow_cold gave 329 mV at the buffers in band
@@ -73,30 +76,59 @@ Antiphase read as zero phase
    Averaging the rising and falling phases turned +180 and -180 degrees into 0 in an early version of
    the ``core`` bench. The falling phase is now wrapped onto the rising one before the two are averaged.
 
-Early Q seed starts in the opposite rotation
-   In ``rotation`` a Q seed a quarter period early lies almost wholly in the opposite rotation. Its
-   envelope falls to 0.37 mV (I) and 0.14 mV (Q) at typical while that rotation decays and ours
-   grows, and the cores still end with I leading by 90 degrees. The two floor rows of that case are
-   listed as open.
+Envelope dips with skewed seeds
+   In ``rotation`` an inverted Q seed holds both rotations equally, and a Q seed a quarter period
+   early lies mostly in the opposite one. While that rotation decays and ours grows, the two beat
+   at the difference of their frequencies, and a tank envelope passes through a near null. The cores
+   still end with I leading by 90 degrees in every case. On the extracted core with 1 mV seeds the
+   floors reach 0.09 mV (Q, inverted seed) and 0.45 mV (I, inverted seed) at slow_cold, 0.34 mV
+   (I, early seed) at typical and 0.29 mV at fast_hot, and 0.46 mV (Q, late seed) at slow_cold. The
+   depth of the null depends on where it falls in the growth, so it moves by a factor of two between
+   the schematic and the extracted core at the same corner. Three design attempts were run with
+   ``rotation`` at slow_cold on the schematic, with the earlier seeds of 3.0 fF stepped by vdd
+   (floors in mV for I and Q with the inverted seed, then I and Q with the early seed):
+
+   * Before any change: 1.00, 0.48, 0.45 and 0.16.
+   * Coupling pair from 60 to 90 um: 0.98, 0.59, 0.496 and 0.25.
+   * Switch pair from 60 to 80 um: 0.99, 0.43, 0.36 and 0.16. The growth was slower, not faster.
+   * Coupling pair at 120 um, twice the switch pair: 0.93, 0.67, 0.52 and 0.68, with the late-seed
+     floors at 0.92 and 1.01. With the 1 mV seeds of the present bench the same design gives 0.89,
+     0.64, 0.497 and 0.64, against 0.95, 0.46, 0.42 and 0.16 before the change. It runs 2.9% lower
+     in frequency (2.369 against 2.440 GHz in ``quad`` at typical) at 0.19 mA more, so the fixed
+     capacitors and the drawn core would have to be redone.
+
+   Stronger coupling rejects the wrong rotation faster and is the only change that helped. It was
+   not carried into the drawn core, and the four rows stay open.
 
 Swapped coupling gates lock in antiphase
    With the Q core's coupling gates swapped the two cores lock in antiphase (180 degrees, near
    2.29 GHz) rather than in the reversed rotation. The ``function`` row still catches this wiring, but
    through a 180 degree reading rather than -90 degrees.
 
+Planted coupling swap caught by LVS
+   A first version of the planted swap moved the crossover vias of the drawn core alone, and LVS
+   failed before any rotation row ran. The patch now swaps the Q coupling pair's inputs in the
+   schematic and the two feeds from the I hub in the layout together. LVS then matches, and the
+   cores lock at 179.7 degrees in ``rotation`` at typical (extracted core).
+
 Frequency drop with the core extracted
    With ``qvco_core`` drawn and extracted, ``quad`` at typical ran at 2.389 GHz against 2.440 GHz
-   on the schematic, below the 2.40 GHz edge of ``function_typical``. The layout adds about 100 fF to
-   each tank node (37.8 fF of it from the varactor gate bars to vtune). With fixed capacitors of
-   27.2 um instead of 28.4 um a side the extracted core ran at 2.438 GHz. The schematic keeps 28.4 um
-   while the macro's benches still run the schematic core (next entry).
+   on the schematic, below the 2.40 GHz edge of ``function_typical``. Most of that drop was not
+   wiring. Magic writes every 5 um finger as a transistor of its own, and the kit's model gives a
+   single finger more gate capacitance than the same finger inside a multi-finger device. In a short
+   AC deck at 2.44 GHz, twelve single fingers of the switch pair came to 113 fF against 91 fF for one
+   device with ng=12, and 32 varactor fingers to 421 fF against 390 fF. The fingers of each
+   transistor are now merged back into one instance with ng and the summed junction areas
+   (``layout/merge_fingers.py``), which is the form the schematic and the kit's own LVS use. The
+   merged extraction ran at 2.452 GHz with 28.4 um fixed capacitors, and 28.7 um brings it to
+   2.439 GHz (``quad``, typical, extracted core).
 
 Slow extracted benches
-   The extracted core makes the whole-macro transients about three times slower than the schematic
-   (``quad`` at typical took 4 minutes for a 160 ns record). The ``quad`` and ``tune`` records were
-   cut to 120 and 130 ns, which still leaves 40 ns of settled oscillation after the growth from the
-   seed. ``wake`` (1.25 us) did not finish within 30 minutes at any corner in the CI run of aac0d74,
-   so the macro's benches went back to the schematic core. This is still open.
+   Finger by finger the extracted core held 336 transistors against 30 in the schematic, and the
+   whole-macro transients ran about three times slower (``quad`` at typical took 185 s against 50 s).
+   ``wake`` did not finish within 30 minutes at any corner in the CI run of aac0d74. With the fingers
+   merged, ``quad`` takes 56 s and ``wake`` 14 to 18 minutes a corner, so every macro bench now runs
+   on the extracted core.
 
 Bias generator
 --------------
