@@ -106,7 +106,7 @@ Swapped coupling gates lock in antiphase
    through a 180 degree reading rather than -90 degrees.
 
 Planted coupling swap caught by LVS
-   A first version of the planted swap moved the crossover vias of the drawn core alone, and LVS
+   A first attempt at the planted swap moved the crossover vias of the drawn core, and LVS
    failed before any rotation row ran. The patch now swaps the Q coupling pair's inputs in the
    schematic and the two feeds from the I hub in the layout together. LVS then matches, and the
    cores lock at 179.7 degrees in ``rotation`` at typical (extracted core).

@@ -4,11 +4,14 @@ drc off
 gds readonly true
 gds read qvco_core.gds
 load qvco_core
-select top cell
-expand
 
-# The GDS keeps the port labels but not their port flags.
+# The GDS keeps the port labels but not their port flags. The core is flattened before
+# extraction, so coupling between shapes of different cells is found in full.
+select top cell
 port makeall
+flatten qvco_core_flat
+load qvco_core_flat
+select top cell
 
 extract do local
 extract no resistance
