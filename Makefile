@@ -74,10 +74,13 @@ wake: all setup
 blocks: all
 	for bench in core buffer detector seq_check; do signoff sim signoff/sasqlo.toml $$bench --corner typical || exit 1; done
 
-# Extra capacitance of 1% on the I tank, either sign, so each phase error reads in degrees per percent.
+# Extra capacitance of 1% on the I tank, either sign. Half the change of the lead between the two
+# is the phase error per percent of tank skew, free of the systematic error.
 skew: all setup
 	signoff sim signoff/sasqlo.toml quad --corner typical --samples 0 --at tank_skew=0.01,-0.01 -j 2 --out $(BUILD)/skew | tee $(BUILD)/skew.log
-	sed -n 's/^quad typical tank_skew=\([-0-9.]*\):.* phase_error_deg=\([-0-9.e]*\),.*/tank skew \1: \2 deg per percent/p' $(BUILD)/skew.log
+	sed -n 's/^quad typical tank_skew=\([-0-9.]*\):.* lead_deg=\([-0-9.e]*\),.*/\1 \2/p' $(BUILD)/skew.log | \
+	  awk '{ lead[$$1] = $$2 } END { if (!("0.01" in lead) || !("-0.01" in lead)) { print "skew: a run gave no lead" > "/dev/stderr"; exit 1 } \
+	  printf "lead %s deg at +1%%, %s deg at -1%%: %.3f deg per percent\n", lead["0.01"], lead["-0.01"], (lead["-0.01"] - lead["0.01"]) / 2 }'
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges that

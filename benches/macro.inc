@@ -1,5 +1,5 @@
 * Whole macro with its mixer load, supply and static pins, shared by the whole-macro benches.
-* Band code 2 at vtune 0.6 V is the nominal setting, near 2.44 GHz at typical.
+* Band code 2 at vtune 0.6 V is the nominal setting, near 2.42 GHz at typical.
 .include $ROOT/circuits/qvco_core.sp
 .include $ROOT/circuits/sasqlo.sp
 .include $ROOT/benches/mixer_load.sp

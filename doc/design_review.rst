@@ -145,5 +145,6 @@ figures are those of ``signoff/sasqlo.toml``.
        predicted 3 degrees for 0.25% tank skew against 0.11 degree measured.
      - minor
      - The phase error per percent of extra capacitance on the I tank is held to at most 1 degree.
-     - ``make skew``: 0.27 and 0.28 degree for plus and minus 1% at typical (schematic)
+     - ``make skew``: the lead moves by 0.10 degree per percent at typical (extracted core, fixed
+       capacitors of 28.7 um)
 

@@ -6,7 +6,7 @@ set var_w 5;   set var_nf 32;  set var_l 0.5
 set b0_w 5;    set b0_nf 8
 set b1_w 5;    set b1_nf 16
 set inv_w 0.5
-set cfix 28.7; set cb1 15; set cb0 10.6; set ccouple 13; set cshunt 4
+set cfix 29.2; set cb1 15; set cb0 10.6; set ccouple 13; set cshunt 4
 set res_w 0.5; set res_l 40
 
 # ROWS AND COLUMNS
