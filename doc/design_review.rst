@@ -112,7 +112,9 @@ figures are those of ``signoff/sasqlo.toml``.
      - serious
      - The core tails went from 20 to 26 um (2.6 mA a core at zero swing), and each buffer from
        2.0 mA and 300 ohm to 2.5 mA, 350 ohm and a 10 um input pair.
-     - ``tune`` at every corner; ``make crossings``; row swing
+     - ``tune`` at every corner; row swing. ``make crossings`` on the extracted core gave 461 and
+       463 mV at these two crossings, and 400.5 mV at fast MOS with slow passives (Crossings,
+       results)
    * - 14
      - The ``amp_ok`` synchroniser ran from the release, so a stale ``amp_ok`` could raise ``ready``
        at the first check after ``core_en``.

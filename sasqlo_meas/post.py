@@ -141,9 +141,10 @@ def rotation():
         lo_i = np.subtract(*pair(wave, "lo_ip", "lo_in"))
         lo_q = np.subtract(*pair(wave, "lo_qp", "lo_qn"))
         emit(f"lead_q_{case}_deg", lead_deg(time[window], lo_i[window], lo_q[window]))
-        for name in ("i", "q"):
-            tank = np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n"))
+        tanks = {name: np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n")) for name in ("i", "q")}
+        for name, tank in tanks.items():
             emit(f"seed_floor_{name}_{case}_mv", seed_floor(time, tank, ROTATION_ENABLE) * 1e3)
+        emit(f"seed_floor_{case}_mv", joint_floor(time, tanks["i"], tanks["q"], ROTATION_ENABLE) * 1e3)
 
 
 def first_reaching(time, tank, start, millivolts):
@@ -167,6 +168,22 @@ def seed_floor(time, tank, start):
     return float(values.min())
 
 
+def joint_floor(time, tank_i, tank_q, start):
+    """Lowest RMS of the two tank envelopes from the first seed's arrival after start to its growth past GROWN_MV.
+
+    The coupling moves energy between the tanks while the two rotations beat, so each tank's own
+    envelope can pass through a null although the pair keeps the seed's energy."""
+    arrived = min(first_reaching(time, tank_i, start, ARRIVED_MV), first_reaching(time, tank_q, start, ARRIVED_MV))
+    after = time >= arrived
+    grid = time[after]
+    envelopes = [np.interp(grid, *envelope(grid, tank[after], level=0.0)) for tank in (tank_i, tank_q)]
+    joint = np.sqrt((envelopes[0] ** 2 + envelopes[1] ** 2) / 2)
+    grown = np.nonzero(joint >= GROWN_MV * 1e-3)[0]
+    if not len(grown):
+        raise MeasurementError(f"the tanks never grow past {GROWN_MV} mV")
+    return float(joint[:grown[0] + 1].min())
+
+
 def wake():
     wave = read_waveforms(run_folder() / "wake_run.dat")
     time = wave["time"]
@@ -184,9 +201,10 @@ def wake():
         settled.append(settle_time(envelope_time, envelope_value, SETTLE_WINDOW, SETTLE_TOLERANCE))
         emit(f"settle_{name}_ns", (settled[-1] - release) * 1e9)
 
-    for name in ("i", "q"):
-        tank = np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n"))
+    tanks = {name: np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n")) for name in ("i", "q")}
+    for name, tank in tanks.items():
         emit(f"seed_floor_{name}_mv", seed_floor(time, tank, core_on) * 1e3)
+    emit("seed_floor_mv", joint_floor(time, tanks["i"], tanks["q"], core_on) * 1e3)
 
     steady = time >= SETTLE_WINDOW[0]
     emit("core_en_ns", (core_on - release) * 1e9)

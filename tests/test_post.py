@@ -111,6 +111,7 @@ def test_wake_takes_the_later_of_settling_and_ready(tmp_path, monkeypatch, capsy
     assert result["freq_ghz"] == pytest.approx(2.44, rel=1e-4)
     assert result["seed_floor_i_mv"] == pytest.approx(0.6, abs=0.02)
     assert result["seed_floor_q_mv"] == pytest.approx(0.42, abs=0.02)
+    assert result["seed_floor_mv"] == pytest.approx(np.sqrt((0.6 ** 2 + 0.42 ** 2) / 2), abs=0.02)
 
 
 def test_wake_reads_a_reversed_rotation_as_negative_lead(tmp_path, monkeypatch, capsys):
@@ -209,6 +210,7 @@ def test_rotation_reads_each_case(tmp_path, monkeypatch, capsys):
     for case, (floor_i, floor_q) in floors.items():
         assert result[f"seed_floor_i_{case}_mv"] == pytest.approx(floor_i * 1e3, abs=0.02)
         assert result[f"seed_floor_q_{case}_mv"] == pytest.approx(floor_q * 1e3, abs=0.02)
+        assert result[f"seed_floor_{case}_mv"] == pytest.approx(np.hypot(floor_i, floor_q) / np.sqrt(2) * 1e3, abs=0.03)
 
 
 # SEED FLOOR
@@ -217,6 +219,38 @@ def test_seed_floor_finds_the_dip_early_or_late(floor_at):
     from sasqlo_meas.post import seed_floor
     time = np.arange(0.0, 80e-9, 5e-12)
     assert seed_floor(time, seeded_tank(time, 20e-9, 0.4e-3, floor_at), 0.0) * 1e3 == pytest.approx(0.4, abs=0.03)
+
+
+def test_joint_floor_fills_a_beat_null():
+    from sasqlo_meas.post import joint_floor
+    time = np.arange(0.0, 80e-9, 5e-12)
+    # Energy swings between the tanks as cos and sin of a slow beat, so each passes through zero.
+    start, rate, beat = 20e-9, 5e-9, 2 * np.pi * 100e6
+    total = 1e-3 * np.exp(np.clip(time - start - 10e-9, 0, None) / rate) * (time > start)
+    carrier = np.sin(2 * np.pi * 2.38e9 * (time - start))
+    tank_i = np.sqrt(2) * total * np.abs(np.cos(beat * (time - start))) * carrier
+    tank_q = np.sqrt(2) * total * np.abs(np.sin(beat * (time - start))) * carrier
+    assert joint_floor(time, tank_i, tank_q, 0.0) * 1e3 == pytest.approx(1.0, abs=0.03)
+    from sasqlo_meas.post import seed_floor
+    assert seed_floor(time, tank_i, 0.0) * 1e3 < 0.2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_joint_floor_takes_the_lower_dip_in_either_order(order):
+    from sasqlo_meas.post import joint_floor
+    time = np.arange(0.0, 80e-9, 5e-12)
+    tanks = [seeded_tank(time, 20e-9, 0.3e-3, 30e-9), seeded_tank(time, 20e-9, 0.9e-3, 30e-9)]
+    if order:
+        tanks.reverse()
+    assert joint_floor(time, *tanks, 0.0) * 1e3 == pytest.approx(np.sqrt((0.3 ** 2 + 0.9 ** 2) / 2), abs=0.03)
+
+
+def test_joint_floor_of_tanks_that_never_grow_fails():
+    from sasqlo_meas.post import joint_floor
+    time = np.arange(0.0, 80e-9, 5e-12)
+    tank = seeded_tank(time, 20e-9, 0.4e-3, 30e-9, grown=5e-3)
+    with pytest.raises(MeasurementError):
+        joint_floor(time, tank, tank, 0.0)
 
 
 def test_seed_floor_of_a_tank_that_never_grows_fails():
