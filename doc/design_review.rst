@@ -103,10 +103,11 @@ figures are those of ``signoff/sasqlo.toml``.
      - The tail gates take their bias from ``vb`` as soon as ``bias_en`` rises, and ``core_en`` drives
        only the footer. ``wake`` and ``rotation`` print each tank's lowest envelope between its seed
        and its growth past 10 mV.
-     - rows wake_seed_floor_i, wake_seed_floor_q and rotation_seed_floor_*. In ``rotation`` the floors
-       of the inverted seed (I and Q), of the I tank with an early Q seed and of the Q tank with a
-       late one stay pending: those seeds put much of their energy in the opposite rotation. Three
-       recorded attempts are in the design failure notes.
+     - rows wake_seed_floor and rotation_seed_floor_inverted, _early and _late, on the RMS of both
+       tank envelopes, and the single-tank rows wake_seed_floor_i, _q and rotation_seed_floor_i_*,
+       _q_*. Four single-tank rows stay pending, because a beat between the two rotations passes one
+       tank through a null while the other holds the energy. Three recorded attempts are in the
+       design failure notes.
    * - 13
      - ``tune`` with slow and with fast MOS at 1.08 V and 85 C gave buffer swings of 308 and 358 mV.
      - serious

@@ -78,15 +78,21 @@ Antiphase read as zero phase
 
 Envelope dips with skewed seeds
    In ``rotation`` an inverted Q seed holds both rotations equally, and a Q seed a quarter period
-   early lies mostly in the opposite one. While that rotation decays and ours grows, the two beat
-   at the difference of their frequencies, and a tank envelope passes through a near null. The cores
-   still end with I leading by 90 degrees in every case. On the extracted core with 1 mV seeds the
-   floors reach 0.09 mV (Q, inverted seed) and 0.45 mV (I, inverted seed) at slow_cold, 0.34 mV
-   (I, early seed) at typical and 0.29 mV at fast_hot, and 0.46 mV (Q, late seed) at slow_cold. The
-   depth of the null depends on where it falls in the growth, so it moves by a factor of two between
-   the schematic and the extracted core at the same corner. Three design attempts were run with
-   ``rotation`` at slow_cold on the schematic, with the earlier seeds of 3.0 fF stepped by vdd
-   (floors in mV for I and Q with the inverted seed, then I and Q with the early seed):
+   early lies mostly in the opposite one. The seeds of ``wake`` land on both tanks at the same
+   instant and so hold both rotations too. While the wrong rotation decays and ours grows, the two
+   beat at the difference of their frequencies, and one tank's envelope can pass through a near
+   null while the other tank holds the energy. The cores still end with I leading by 90 degrees in
+   every case. The depth of the null depends on where it falls in the growth, and it moved by a
+   factor of two or more with each change of the fixed capacitors and of the extraction. On the
+   extracted core with 29.2 um fixed capacitors and 1 mV seeds (CI run of 26ab33c) the single-tank
+   floors reach 0.499 mV in ``wake`` (I, fast_hot), and in ``rotation`` 0.40 mV (Q, inverted seed,
+   slow_cold), 0.06 mV (I, early seed, fast_hot) and 0.27 mV (Q, early seed, typical). The RMS of
+   the two tank envelopes has no such null, because the two rotations are orthogonal in the pair
+   and their energies add. It stays at 0.51 mV or more in every run, and the rows
+   ``wake_seed_floor`` and ``rotation_seed_floor_inverted``, ``_early`` and ``_late`` hold it.
+   Three design attempts were run with ``rotation`` at slow_cold on the schematic, with the earlier
+   seeds of 3.0 fF stepped by vdd (floors in mV for I and Q with the inverted seed, then I and Q
+   with the early seed):
 
    * Before any change: 1.00, 0.48, 0.45 and 0.16.
    * Coupling pair from 60 to 90 um: 0.98, 0.59, 0.496 and 0.25.
@@ -98,7 +104,7 @@ Envelope dips with skewed seeds
      capacitors and the drawn core would have to be redone.
 
    Stronger coupling rejects the wrong rotation faster and is the only change that helped. It was
-   not carried into the drawn core, and the four rows stay open.
+   not carried into the drawn core, and the four single-tank rows stay open.
 
 Swapped coupling gates lock in antiphase
    With the Q core's coupling gates swapped the two cores lock in antiphase (180 degrees, near

@@ -27,66 +27,68 @@ amplitude detector sees both phases, in well under 1 us.
 
 ## Results
 
-`qvco_core` is drawn (`layout/qvco_core.tcl`) and signed off alone in `signoff/qvco_core.toml`.
-The macro's configuration, `signoff/sasqlo.toml`, still simulates every block from its schematic
-(transistors, with the kit's junction areas and estimated wire loads), because `wake` on the
-extracted core did not finish within its 30-minute limit (last paragraph of this section). No figure
-below comes from a model.
+Every bench of the macro runs `qvco_core` from its drawn layout (`layout/qvco_core.tcl`), extracted
+for capacitance by Magic and with the fingers of each transistor merged back into one device
+(`layout/merge_fingers.py`). The other blocks are simulated from their schematics, with the kit's
+junction areas and estimated wire loads. No figure below comes from a model.
 
-The drawn core, from `signoff run signoff/qvco_core.toml` in the CI run of commit 61d4c7c (SIGNOFF
-PASS), and the tank capacitances from `tools/tank_caps.py` on its extraction:
+The drawn core, from `signoff run signoff/qvco_core.toml` in the CI run of commit bc25563 (SIGNOFF
+PASS), and the tank capacitances from `tools/tank_caps.py` on the extraction that the benches simulate:
 
 | Figure | Value |
 |---|---|
 | Area | 25938 um2 (109 x 238 um) |
 | DRC (kit's KLayout deck), LVS (netgen) | no error, 62 devices and 11 ports match |
-| Tank-node wiring capacitance, ip, in, qp, qn | 102.00, 102.04, 102.24, 102.27 fF |
+| Tank-node wiring capacitance, ip, in, qp, qn | 102.18, 102.22, 102.42, 102.45 fF |
 | I against Q, p against n | 0.24 fF, 0.04 fF |
-| core_quadrature (I tank leading Q, extracted core alone) | 90.06 to 90.08 deg over the three corners |
+| core_quadrature (I tank leading Q, extracted core alone) | 90.078 to 90.084 deg over the three corners |
+| Planted faults | the open feed (lvs) and the swapped Q coupling (core_quadrature) are both caught |
 
-Figures of the whole macro on the schematic, from the CI run of commit 61d4c7c (`bash .ci/run` in a
-clean clone with an empty HOME). "Worst" is over the corners or samples that the row covers.
+Figures of the whole macro with the extracted core, from the CI run of commit bc25563 (`bash .ci/run` in
+a clean clone with an empty HOME). "Worst" is over the corners or samples that the row covers.
 
-| Row | Limit | Worst | Range | Run |
+| Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
-| tuning_low | at most 2.40 GHz | 2.230 GHz (fast_hot) | 2.224 to 2.230 | `tune`, all corners |
-| tuning_high | at least 2.48 GHz | 2.586 GHz (slow_cold) | 2.586 to 2.715 | `tune`, all corners |
-| swing | at least 400 mV | 548 mV | 548 to 628 | `tune`, all corners |
+| tuning_low | at most 2.40 GHz | 2.235 GHz (fast_hot) | 2.219 to 2.235 | `tune`, all corners |
+| tuning_high | at least 2.48 GHz | 2.554 GHz (slow_cold) | 2.554 to 2.686 | `tune`, all corners |
+| swing | at least 400 mV | 520.5 mV (fast_hot) | 520.5 to 603.2 | `tune`, all corners |
 | wakeup | at most 1.0 us | 0.313 us | 0.3126 to 0.3127 | `wake`, all corners |
-| phase_error | at most 3 deg | 0.51 deg | 0.004 to 0.51 over 20 samples | `quad`, typical |
-| active_current | at most 12 mA | 11.15 mA | | `quad`, typical |
+| phase_error | at most 3 deg | 0.63 deg | 0.014 to 0.63 over 20 samples | `quad`, typical |
+| active_current | at most 12 mA | 11.10 mA | | `quad`, typical |
 | powerdown_current | at most 2 uA | 0.44 uA | | `pd`, fast_hot |
-| function | 80 to 100 deg | 89.997 deg | 89.997 to 89.999 | `wake`, all corners |
-| function_typical | 2.40 to 2.48 GHz | 2.440 GHz | | `wake`, typical |
+| function | 80 to 100 deg | 90.09 deg | 90.08 to 90.09 | `wake`, all corners |
+| function_typical | 2.40 to 2.48 GHz | 2.423 GHz | | `wake`, typical |
 | bias_startup | at most 100 ns | 50.5 ns (slow_cold) | 22.3 to 50.5 | `bias`, all corners |
+| rotation_q_inverted, _early, _late | 80 to 100 deg | 90.10 deg | 90.09 to 90.10 | `rotation`, all corners |
+| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.979 mV (fast_hot) | 0.979 to 1.016 | `seed`, all corners |
 | detector_assert_mismatch | at least 0 mV | 110 mV | 110 to 169 over 20 samples | `detector_margin`, typical |
 | detector_off_mismatch | at least 0 mV | 251 mV | 251 to 310 over 20 samples | `detector_margin`, typical |
 | bias_buffer_mismatch | 2.28 to 2.79 mA | 2.344 mA | 2.344 to 2.698 over 20 samples | `bias_currents`, typical |
-| bias_core_mismatch | 2.34 to 2.86 mA | 2.471 mA | 2.471 to 2.738 over 20 samples | `bias_currents`, typical |
-| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 1.33 and 1.40 mV at fast_hot, not met | 0.84 to 1.40 | `wake`, all corners |
-| rotation_seed_floor_q_inverted | at least 0.5 mV | 0.48 mV at slow_cold, not met | 0.48 to 0.75 | `rotation`, all corners |
-| rotation_seed_floor_i_early, _q_early | at least 0.5 mV | 0.11 and 0.16 mV, not met | 0.11 to 0.48 | `rotation`, all corners |
+| bias_core_mismatch | 2.34 to 2.86 mA | 2.466 mA | 2.466 to 2.718 over 20 samples | `bias_currents`, typical |
+| wake_seed_floor (both tanks) | at least 0.5 mV | 1.11 mV (fast_hot) | 1.11 to 1.30 | `wake`, all corners |
+| rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.508 mV (early, fast_hot) | 0.508 to 1.046 | `rotation`, all corners |
+| wake_seed_floor_i | at least 0.5 mV | 0.499 mV at fast_hot, not met | 0.499 to 0.598 | `wake`, all corners |
+| rotation_seed_floor_q_inverted | at least 0.5 mV | 0.40 mV at slow_cold, not met | 0.40 to 0.51 | `rotation`, all corners |
+| rotation_seed_floor_i_early, _q_early | at least 0.5 mV | 0.059 and 0.27 mV, not met | 0.059 to 0.38 | `rotation`, all corners |
+| other single-tank seed floors | at least 0.5 mV | 0.797 mV | 0.797 to 1.71 | `wake` and `rotation`, all corners |
 
-That run ended SIGNOFF FAIL only on a pending row (bias_buffer_mismatch) under which nothing failed,
-and the row was then removed. Every other failure is on `signoff/pending`. The model, logic bench,
-flow and phase-noise rows are not built.
-
-With the extracted core in place of the schematic (CI run of aac0d74, fixed capacitors of 27.2 um),
-`tune` gave tuning edges of 2.247 and 2.567 GHz and a worst swing of 541 mV, and `quad` at typical gave
-2.438 GHz, 11.12 mA and 0.084 deg without mismatch. `wake` did not finish within 30 minutes there.
+That run ended SIGNOFF OPEN for `sasqlo`: every failure is on `signoff/pending`, and the planted
+swap of the Q coupling was caught by the rotation rows. The model, logic bench, flow and
+phase-noise rows are not built. The benches summed to 115.2 CPU-minutes (`tools/bench_times.py`
+in the CI log) and the run took 22.6 minutes on 8 cores.
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Phase error per percent of extra capacitance on the I tank | 0.27 and 0.28 deg for plus and minus 1% | `make skew`, schematic, on the sources of 32031e3 before its detector change |
-| Core current a core, zero swing and running | 2.59 and 2.78 mA | `quad`, typical, extracted core |
-| Lowest seed envelope in `wake` (I, Q) | 0.66 to 0.84 mV and 1.68 to 2.12 mV over the corners | `wake`, all corners, schematic, same runs as wakeup |
-| Crossings | every locked row met, see `doc/crossings.rst` | `make crossings`, schematic |
+| Phase error per percent of extra capacitance on the I tank | the lead moves by 0.10 deg per percent | `make skew`, typical, extracted core with 28.7 um fixed capacitors (sources of 6ed8891) |
+| Core current a core, zero swing and running | 2.59 and 2.76 mA | `quad`, typical, CI run of bc25563 |
+| Band overlap, adjacent bands | at least 1.23% at slow_cold, 4.5% at typical, 7.2% at fast_hot | `tune`, CI run of bc25563 |
+| Crossings | every locked row met, swing 400.5 mV at fast MOS with slow passives | `make crossings`, extracted core (Crossings note) |
 
-Band coverage at slow_cold fell to 4.2 to 4.3% a band with the larger swing, and the overlap of band
-codes 0 and 1 there is 0.7% of the frequency, short of the 1% that the design aims at. The tuning rows
-are met because the bands still join.
+The nominal setting, band code 2 at vtune 0.6 V, runs at 2.42 GHz at typical. The fixed
+capacitors were enlarged so that the lowest band reaches 2.40 GHz with slow MOS and fast passives,
+which moved it from 2.44 GHz.
 
 ## Set-up and use
 
@@ -112,8 +114,9 @@ Required tools, all on the machine:
 | Python 3 with numpy and pytest | The waveform meter and its tests (`requirements.txt`) |
 
 Circuits are hand-written SPICE subcircuits. The specification allows xschem or SPICE, and no xschem
-schematic is used. `make layout` draws `qvco_core` into `build/layout/qvco_core.gds`, which is never
-committed, and `make layout_png` redraws `doc/qvco_core_layout.png` from it.
+schematic is used. `make layout` draws `qvco_core` into `build/layout/qvco_core.gds` and extracts it
+into `build/layout/qvco_core.pex.spice`, neither of which is committed, and `make layout_png` redraws
+`doc/qvco_core_layout.png` from the GDS.
 
 ## Files
 
@@ -123,7 +126,7 @@ committed, and `make layout_png` redraws `doc/qvco_core_layout.png` from it.
 | `rtl/sasqlo_seq.sv` | The sequencer |
 | `benches/` | ngspice testbenches, the mixer load and the d_cosim wrapper of the sequencer |
 | `sasqlo_meas/` | Frequency, phase, amplitude and settling meter, and the figures of each bench |
-| `layout/` | The Magic Tcl script that draws `qvco_core`, the EXTBlock marker and the layout plot |
+| `layout/` | The Magic Tcl script that draws `qvco_core`, the EXTBlock marker, the extraction and its finger merge, and the layout plot |
 | `signoff/` | The sign-off configurations (`sasqlo` of kind models, `qvco_core` of kind analog), the locked limits and the list of open items |
 | `crossings/` | The configuration for `make crossings`, which adds the crossing corners |
 | `faults/` | Planted faults, each a patch applied to a copy by sign-off |
