@@ -22,8 +22,8 @@ Vlogic vdd_logic 0 {vdd}
 * The start-up benches step each tank's positive node by 1.2 V through a 2.35 fF MIM, a 1 mV
 * differential seed at every corner, because the step has its own supply and the MIM follows
 * the tank's own MIM corner.
-.param seed_side=1.2u
-Vseed seed_supply 0 1.2
+.param seed_side=1.2u seed_step=1.2
+Vseed seed_supply 0 {seed_step}
 
 * STATIC PINS
 Vtune tune_src 0 {tune_volts}

@@ -12,11 +12,11 @@ Xen core_en enable_src vdd_logic 0 sg13g2_buf_4
 
 * SEEDS
 .param enable_at=20n quarter_period=102.5p q_quarters=0 q_sign=1
-Vseed_i seed_i 0 pulse(0 1.2 {enable_at} 20p 20p 1 2)
+Vseed_i seed_i 0 pulse(0 {seed_step} {enable_at} 20p 20p 1 2)
 Xseed_i seed_i xdut.ip cap_cmim w={seed_side} l={seed_side}
-Vseed_qp seed_qp 0 pulse(0 {1.2*(q_sign>0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
+Vseed_qp seed_qp 0 pulse(0 {seed_step*(q_sign>0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
 Xseed_qp seed_qp xdut.qp cap_cmim w={seed_side} l={seed_side}
-Vseed_qn seed_qn 0 pulse(0 {1.2*(q_sign<0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
+Vseed_qn seed_qn 0 pulse(0 {seed_step*(q_sign<0)} {enable_at+q_quarters*quarter_period} 20p 20p 1 2)
 Xseed_qn seed_qn xdut.qn cap_cmim w={seed_side} l={seed_side}
 
 .control
