@@ -125,16 +125,25 @@ Frequency drop with the core extracted
    AC deck at 2.44 GHz, twelve single fingers of the switch pair came to 113 fF against 91 fF for one
    device with ng=12, and 32 varactor fingers to 421 fF against 390 fF. The fingers of each
    transistor are now merged back into one instance with ng and the summed junction areas
-   (``layout/merge_fingers.py``), which is the form the schematic and the kit's own LVS use. The
-   merged extraction ran at 2.452 GHz with 28.4 um fixed capacitors, and 28.7 um brings it to
-   2.439 GHz (``quad``, typical, extracted core).
+   (``layout/merge_fingers.py``), which is the form the schematic uses. The merged extraction ran at
+   2.452 GHz with 28.4 um fixed capacitors, and 28.7 um brought it to 2.439 GHz (``quad``, typical,
+   extracted core). The fixed capacitors later went to 29.2 um for the crossings (Crossings,
+   results), which puts the nominal setting at 2.423 GHz.
 
 Slow extracted benches
    Finger by finger the extracted core held 336 transistors against 30 in the schematic, and the
    whole-macro transients ran about three times slower (``quad`` at typical took 185 s against 50 s).
    ``wake`` did not finish within 30 minutes at any corner in the CI run of aac0d74. With the fingers
-   merged, ``quad`` takes 56 s and ``wake`` 14 to 18 minutes a corner, so every macro bench now runs
-   on the extracted core.
+   merged, ``quad`` takes 56 s and ``wake`` 14 to 17 minutes a corner (CI run of f2dda41), so every
+   macro bench now runs on the extracted core.
+
+Hierarchical extraction unbalanced I and Q
+   Extracted cell by cell, the drawn core gave the I and Q tank nodes 1.46 fF apart with 28.7 um
+   fixed capacitors, and 0.18 fF apart with 28.4 um. Mirroring every generated cell with its core
+   left 1.12 fF. Flattening the core before extraction alone removed the difference, so we take the
+   cause to be Magic's hierarchical treatment of the coupling between the generated cells and the
+   parent's wiring. The flattened extraction gives 0.24 fF for I against Q and 0.04 fF for p
+   against n, as sign-off's own flat extraction of the 28.4 um layout did.
 
 Bias generator
 --------------

@@ -32,7 +32,7 @@ for capacitance by Magic and with the fingers of each transistor merged back int
 (`layout/merge_fingers.py`). The other blocks are simulated from their schematics, with the kit's
 junction areas and estimated wire loads. No figure below comes from a model.
 
-The drawn core, from `signoff run signoff/qvco_core.toml` in the CI run of commit bc25563 (SIGNOFF
+The drawn core, from `signoff run signoff/qvco_core.toml` in the CI run of commit f2dda41 (SIGNOFF
 PASS), and the tank capacitances from `tools/tank_caps.py` on the extraction that the benches simulate:
 
 | Figure | Value |
@@ -44,7 +44,7 @@ PASS), and the tank capacitances from `tools/tank_caps.py` on the extraction tha
 | core_quadrature (I tank leading Q, extracted core alone) | 90.078 to 90.084 deg over the three corners |
 | Planted faults | the open feed (lvs) and the swapped Q coupling (core_quadrature) are both caught |
 
-Figures of the whole macro with the extracted core, from the CI run of commit bc25563 (`bash .ci/run` in
+Figures of the whole macro with the extracted core, from the CI run of commit f2dda41 (`bash .ci/run` in
 a clean clone with an empty HOME). "Worst" is over the corners or samples that the row covers.
 
 | Row | Limit | Worst | Range | Bench |
@@ -74,16 +74,16 @@ a clean clone with an empty HOME). "Worst" is over the corners or samples that t
 
 That run ended SIGNOFF OPEN for `sasqlo`: every failure is on `signoff/pending`, and the planted
 swap of the Q coupling was caught by the rotation rows. The model, logic bench, flow and
-phase-noise rows are not built. The benches summed to 115.2 CPU-minutes (`tools/bench_times.py`
-in the CI log) and the run took 22.6 minutes on 8 cores.
+phase-noise rows are not built. The benches summed to 105.6 CPU-minutes (`tools/bench_times.py`
+in the CI log) and the run took 20.6 minutes on 8 cores.
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
 | Phase error per percent of extra capacitance on the I tank | the lead moves by 0.10 deg per percent | `make skew`, typical, extracted core with 28.7 um fixed capacitors (sources of 6ed8891) |
-| Core current a core, zero swing and running | 2.59 and 2.76 mA | `quad`, typical, CI run of bc25563 |
-| Band overlap, adjacent bands | at least 1.23% at slow_cold, 4.5% at typical, 7.2% at fast_hot | `tune`, CI run of bc25563 |
+| Core current a core, zero swing and running | 2.59 and 2.76 mA | `quad`, typical, CI run of f2dda41 |
+| Band overlap, adjacent bands | at least 1.23% at slow_cold, 4.5% at typical, 7.2% at fast_hot | `tune`, CI run of f2dda41 |
 | Crossings | every locked row met, swing 400.5 mV at fast MOS with slow passives | `make crossings`, extracted core (Crossings note) |
 
 The nominal setting, band code 2 at vtune 0.6 V, runs at 2.42 GHz at typical. The fixed
