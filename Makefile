@@ -30,7 +30,7 @@ $(BUILD)/layout/qvco_core.gds: layout/qvco_core.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # Magic writes every finger as its own transistor, and the kit's model then gives each 5 um
-# finger up to a fifth more gate capacitance than it has inside a multi-finger device, so the
+# finger up to a quarter more gate capacitance than it has inside a multi-finger device, so the
 # fingers are merged back into one transistor with ng, as in the schematic.
 $(BUILD)/layout/qvco_core.pex.spice: $(BUILD)/layout/qvco_core.gds layout/extract.tcl layout/merge_fingers.py circuits/qvco_core.sp
 	rm -f $@ $(BUILD)/layout/qvco_core.ext.spice

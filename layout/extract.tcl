@@ -5,8 +5,8 @@ gds readonly true
 gds read qvco_core.gds
 load qvco_core
 
-# The GDS keeps the port labels but not their port flags. The core is flattened before
-# extraction, so coupling between shapes of different cells is found in full.
+# The GDS keeps the port labels but not their port flags. Extracted cell by cell, the I and Q
+# tank nodes came out up to 1.5 fF apart, so the core is flattened first.
 select top cell
 port makeall
 flatten qvco_core_flat
