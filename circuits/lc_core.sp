@@ -3,6 +3,11 @@
 * SWITCH PAIR
 XMsw_p outp outn sp vss sg13_lv_nmos w=60u l=0.13u ng=12 ; start-up gain at slow_cold
 XMsw_n outn outp sn vss sg13_lv_nmos w=60u l=0.13u ng=12 ; start-up gain at slow_cold
+* The two devices are interdigitated in one row. Their sources share no node, so an
+* isolation finger, held off from the substrate, parts each p group from the next n
+* group, and a dummy finger ends the row on each side.
+XMsw_iso sp vss sn vss sg13_lv_nmos w=30u l=0.13u ng=6 ; six isolation fingers, off
+XMsw_dummy sp vss sp vss sg13_lv_nmos w=10u l=0.13u ng=2 ; end dummies, off
 
 * SWITCHED TAIL
 XMtail_p tail gate_p foot vss sg13_lv_nmos w=26u l=0.5u ng=4 ; 26x the vb diode, swing at the hot crossings

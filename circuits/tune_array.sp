@@ -5,8 +5,8 @@ XMvar_p vtune outp vtune vtune sg13_lv_pmos w=160u l=0.5u ng=32 ; band overlap a
 XMvar_n vtune outn vtune vtune sg13_lv_pmos w=160u l=0.5u ng=32 ; band overlap at slow_cold
 
 * FIXED
-XCfix_p outp vss cap_cmim w=29.2u l=29.2u ; lowest band reaches 2.40 GHz with fast passives
-XCfix_n outn vss cap_cmim w=29.2u l=29.2u ; as XCfix_p
+XCfix_p outp vss cap_cmim w=29.5u l=29.5u ; lowest band reaches 2.40 GHz with fast passives
+XCfix_n outn vss cap_cmim w=29.5u l=29.5u ; as XCfix_p
 
 * BANK
 * Each switched node returns through rppd to the inverted band bit. An off

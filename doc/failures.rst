@@ -128,7 +128,8 @@ Frequency drop with the core extracted
    (``layout/merge_fingers.py``), which is the form the schematic uses. The merged extraction ran at
    2.452 GHz with 28.4 um fixed capacitors, and 28.7 um brought it to 2.439 GHz (``quad``, typical,
    extracted core). The fixed capacitors later went to 29.2 um for the crossings (Crossings,
-   results), which puts the nominal setting at 2.423 GHz.
+   results), and to 29.5 um when the pairs were interdigitated, whose core ran 0.26% faster at
+   29.2 um (``core_start``, typical, extracted core).
 
 Slow extracted benches
    Finger by finger the extracted core held 336 transistors against 30 in the schematic, and the
@@ -144,6 +145,43 @@ Hierarchical extraction unbalanced I and Q
    cause to be Magic's hierarchical treatment of the coupling between the generated cells and the
    parent's wiring. The flattened extraction gives 0.24 fF for I against Q and 0.04 fF for p
    against n, as sign-off's own flat extraction of the 28.4 um layout did.
+
+Gate contacts of interdigitated fingers
+   The first interdigitated rows took each pair as one generator cell with its gates left
+   unjoined. At a 0.13 um length the generator then draws a 0.43 um Metal1 pad on every finger at
+   a 0.51 um pitch, and the kit's deck found the pads 0.08 um apart (M1.b) and their Metal2 stubs
+   under the minimum area (M2.d). Each group of fingers with one gate is now its own generator cell
+   with its gates joined and a contact on one side only, and neighbouring cells overlap on their
+   shared strip. A groups and B groups take opposite sides where they share a strip, and the
+   isolation and dummy fingers the side that no neighbour uses.
+
+Strip vias of mixed generator cells
+   With the isolation and dummy fingers drawn without a gate via, 704 Via1 spacing errors (V1.b)
+   and 108 Metal2 notches (M2.b) came up on the strips that they share with the A and B groups: the
+   generator places a strip's via column differently when the gate has a via. Every cell in a row
+   now has the same gate-via setting, and the isolation and dummy gates get a Metal2 patch to the
+   minimum area.
+
+Coupling feeds to the wrong gates
+   LVS of the first interdigitated core reported sp and sn of both cores wired differently: the
+   table of the four feeds had each line's target side inverted, so every coupling gate took the
+   opposite tank of its own pair. With the sides corrected LVS matches. The planted swap of the Q
+   coupling now edits that table.
+
+Divider capacitors at the centre
+   With the shunt capacitors of the two tail dividers 1.2 um apart across the axis, their TopMetal1
+   plates broke TM1.b (1.64 um). They now sit 1.7 um apart.
+
+Skew sensitivity of the interdigitated core
+   ``make skew`` on the interdigitated core gave 0.415 degree per percent of extra capacitance on
+   the I tank, against 0.093 on the mirrored core it replaced (both typical, extracted, run on the
+   same sources apart from the layout and 29.5 against 29.2 um fixed capacitors). On the schematic the
+   same runs gave 0.40 with the isolation and dummy fingers, 0.34 with two isolation fingers in place
+   of six, 0.30 with none, and 0.25 for the schematic before this change, so the added capacitance on
+   the sources of the switch pair raises the sensitivity. The mirrored core's extraction did better
+   than its own schematic; the feed lines there ran side by side without shields, and whether their
+   coupling between the I and Q tanks caused that was not tested. The figure is inside the plan's aim
+   of 1 degree per percent and was kept.
 
 Bias generator
 --------------

@@ -1,12 +1,12 @@
 # DEVICE SIZES
-set sw_w 5;    set sw_nf 12                  ;# switch and coupling pairs, 60u
+set sw_w 5                                   ;# switch and coupling pairs, 12 fingers of 5u each
 set tail_w 6.5; set tail_nf 4;  set tail_l 0.5
 set foot_w 5;  set foot_nf 20
 set var_w 5;   set var_nf 32;  set var_l 0.5
 set b0_w 5;    set b0_nf 8
 set b1_w 5;    set b1_nf 16
 set inv_w 0.5
-set cfix 29.2; set cb1 15; set cb0 10.6; set ccouple 13; set cshunt 4
+set cfix 29.5; set cb1 15; set cb0 10.6; set ccouple 13; set cshunt 4
 set res_w 0.5; set res_l 40
 
 # ROWS AND COLUMNS
@@ -14,8 +14,8 @@ set res_w 0.5; set res_l 40
 # core's differential axis. Every half-core is drawn once in (u, d) and
 # mirrored by the signs sx and sy, so the four halves match by construction.
 set d_cp 6;   set d_sw 15.5; set d_tail 25; set d_foot 34.5; set d_b1 44; set d_b0 53.5
-set u_pair 8; set u_tail 3.2; set u_var 28; set u_res {1.5 4.5 7.5}
-set d_var 6;  set d_hub 16.75
+set u_tail 3.2; set u_var 28; set u_res {1.5 4.5 7.5}
+set d_var 6
 set lane_gate 57.9; set lane_sw0 56.9; set lane_sw1 55.9
 set u_gate 6.5; set u_vss 11; set u_vss_out 44; set u_vtune 45.5
 set u_inv_n 13.5; set u_inv_p 16.5
@@ -92,13 +92,14 @@ proc res {u d} {
 }
 
 # DERIVED PLACES
+# The fixed and bank capacitors stack outward on the tank spine, and the divider takes the
+# band after them.
 set half_cap [list [expr {$cfix/2.+0.6}] [expr {$cb1/2.+0.6}] [expr {$cb0/2.+0.6}] [expr {$ccouple/2.+0.6}]]
 set d 19.7
 foreach name {cfix cb1 cb0 cc} h $half_cap {
     set d_$name [expr {$d + $h}]
     set d [expr {$d + 2*$h + 1.5}]
 }
-set u_cs [expr {$u_var + $ccouple/2. + 0.6 + 2.8 + $cshunt/2. + 0.6}]
 set d_res 80
 set d_near [expr {$d_res - ($res_l/2. + 0.28)}]
 set d_far  [expr {$d_res + ($res_l/2. + 0.28)}]
@@ -115,60 +116,51 @@ set d_edge [expr {$d_bus(vtune) + 1.3}]
 
 # HALF CORE
 proc half {} {
-    global sw_w sw_nf tail_w tail_nf tail_l foot_w foot_nf var_w var_nf var_l
+    global sx sw_w tail_w tail_nf tail_l foot_w foot_nf var_w var_nf var_l
     global cfix cb1 cb0 ccouple cshunt
-    global d_cp d_sw d_tail d_foot u_pair u_tail u_var u_res d_var d_hub
+    global d_cp d_sw d_tail d_foot u_tail u_var u_res d_var
     global lane_gate lane_sw0 lane_sw1 u_gate u_vss u_vss_out u_vtune
-    global d_cfix d_cb1 d_cb0 d_cc u_cs d_res d_near d_far lane_b0 lane_b1 d_bus d_edge
-
-    # SWITCH AND COUPLING PAIRS
-    set q [expr {$sw_w/4.}]
-    mos nmos $u_pair $d_cp $sw_w 0.13 $sw_nf
-    mos nmos $u_pair $d_sw $sw_w 0.13 $sw_nf
-    bar $u_pair [expr {$d_cp - $q}] 0.13 $sw_nf 1
-    bar $u_pair [expr {$d_cp + $q}] 0.13 $sw_nf 0
-    bar $u_pair [expr {$d_sw - $q}] 0.13 $sw_nf 1
-    bar $u_pair $d_hub 0.13 $sw_nf 0 {} $u_var
-    foreach u {7 9 11} {
-        v via3 $u [expr {$d_cp + $q}]; v via3 $u [expr {$d_sw - $q}]
-        vw m4 $u [expr {$d_cp + $q}] [expr {$d_sw - $q}]
-    }
-
-    # switch gate to the centre
-    gate $u_pair $d_sw $sw_w 0.13 $sw_nf -1 0.35 0.6
-    set dg [expr {$d_sw - $sw_w/2. - 0.22}]
-    v via3 0.6 $dg
-    vw m4 0.6 $dg $d_hub 0.4
+    global d_cfix d_cb1 d_cb0 d_cc d_res d_near d_far lane_b0 lane_b1 d_bus d_edge
 
     # TAIL
     set qt [expr {$tail_w/4.}]
     mos nmos $u_tail $d_tail $tail_w $tail_l $tail_nf
     bar $u_tail [expr {$d_tail - $qt}] $tail_l $tail_nf 0 0 {}
     bar $u_tail [expr {$d_tail + $qt}] $tail_l $tail_nf 1
-    v via3 5.0 [expr {$d_cp - $q}]; v via3 5.0 [expr {$d_tail - $qt}]
-    vw m4 5.0 [expr {$d_cp - $q}] [expr {$d_tail - $qt}]
+    # tail node from the coupling row, on a wide line for the core current
+    v via3 5.0 [expr {$d_cp - 1.5}]; v via3 5.0 [expr {$d_tail - $qt}]
+    vw m4 5.0 [expr {$d_cp - 1.5}] [expr {$d_tail - $qt}] 0.6
     set d_footbar [expr {$d_foot - $foot_w/4.}]
     foreach u {2.5 4.0} {
         v via3 $u [expr {$d_tail + $qt}]; v via3 $u $d_footbar
         vw m4 $u [expr {$d_tail + $qt}] $d_footbar
     }
 
-    # TAIL GATE, DIVIDER AND FEED
+    # TAIL GATE AND DIVIDER
+    # The divider sits between the core's halves in the band past the fixed and bank
+    # capacitors, over the bias resistors: the shunt capacitor next to the axis, then the
+    # coupling capacitor, whose top plate takes a TopMetal2 branch from the tank spine.
     set dg [gate $u_tail $d_tail $tail_w $tail_l $tail_nf 1 [expr {$u_gate + 0.2}] $u_gate]
     v via3 $u_gate $dg
     vw m4 $u_gate $dg $d_cc
     v via3 $u_gate $lane_gate
-    v via3 $u_gate $d_cc
-    hw m3 $d_cc $u_gate 19.8
-    up 19.8 $d_cc 3 5
-    r m5 19.4 [expr {$d_cc - 0.5}] [expr {$u_var - $ccouple/2. - 0.6}] [expr {$d_cc + 0.5}]
-    set u_tv1 [expr {$u_var + $ccouple/2. + 2.4}]
-    r m5 [expr {$u_var + $ccouple/2.}] [expr {$d_cc - 0.5}] [expr {$u_tv1 + 0.5}] [expr {$d_cc + 0.5}]
-    v via5 $u_tv1 $d_cc 1.0
-    r m6 [expr {$u_tv1 - 0.9}] [expr {$d_cc - 0.9}] [expr {$u_cs - $cshunt/2. + 0.5}] [expr {$d_cc + 0.9}]
-    cap $u_cs $d_cc $cshunt
-    r m5 [expr {$u_cs + $cshunt/2.}] [expr {$d_cc - 0.5}] [expr {$u_vss_out + 0.45}] [expr {$d_cc + 0.5}]
-    v via4 $u_vss_out $d_cc
+    set u_sh [expr {0.85 + $cshunt/2.}]
+    set u_cc [expr {$u_gate + 2.4 + $ccouple/2.}]
+    cap $u_sh $d_cc $cshunt
+    cap $u_cc $d_cc $ccouple
+    # gate line onto the coupling capacitor's bottom plate and the shunt's top plate
+    v via4 $u_gate $d_cc
+    r m5 [expr {$u_gate - 0.4}] [expr {$d_cc - 0.5}] [expr {$u_cc - $ccouple/2. - 0.3}] [expr {$d_cc + 0.5}]
+    v via5 $u_gate $d_cc 1.0
+    r m6 [expr {$u_sh + $cshunt/2. - 0.5}] [expr {$d_cc - 0.9}] [expr {$u_gate + 0.9}] [expr {$d_cc + 0.9}]
+    # shunt bottom plate to the inner vss line, passing under the coupling capacitor
+    set d_low [expr {$d_cc - $ccouple/2. - 1.6}]
+    r m5 [expr {$u_sh - 0.5}] [expr {$d_low - 0.5}] [expr {$u_sh + 0.5}] [expr {$d_cc - $cshunt/2.}]
+    r m5 [expr {$u_sh - 0.5}] [expr {$d_low - 0.5}] [expr {$u_vss + 0.45}] [expr {$d_low + 0.5}]
+    v via4 $u_vss $d_low
+    # tank branch
+    hw m7 $d_cc $u_cc $u_var 3.0
+    v via6 $u_cc $d_cc 2.0
 
     # VARACTOR
     mos pmos $u_var $d_var $var_w $var_l $var_nf
@@ -182,14 +174,15 @@ proc half {} {
     vw m4 $u_vtune $d_var $d_bus(vtune)
     v via3 $u_vtune $d_bus(vtune)
     set dg [gate $u_var $d_var $var_w $var_l $var_nf 1 $u_var $u_var]
+    set d_hub [expr {$d_sw + $sx*0.6}]
     vw m3 $u_var $dg $d_hub 0.4
 
     # TANK
-    # The tank node rises to TopMetal2 at the hub and runs out to the inductor on a spine
-    # over the capacitors, whose top plates drop onto it.
+    # The tank node rises to TopMetal2 where its bar from the switch row ends, and runs out
+    # to the inductor on a spine over the capacitors, whose top plates drop onto it.
     up $u_var $d_hub 3 7
     vw m7 $u_var $d_hub $d_edge 3.0
-    foreach dc [list $d_cfix $d_cb1 $d_cb0 $d_cc] c [list $cfix $cb1 $cb0 $ccouple] {
+    foreach dc [list $d_cfix $d_cb1 $d_cb0] c [list $cfix $cb1 $cb0] {
         cap $u_var $dc $c
         v via6 $u_var $dc 2.0
     }
@@ -298,36 +291,172 @@ proc centre {} {
     set sx 1;  inverter $lane_b1 band1
 }
 
-# CROSSINGS
-# In each core the switch gates cross at the centre, the p tank on Metal3 and the
-# n tank on Metal5. Each tank then feeds the other core's coupling gate on a Metal4
-# line of the same length. The I lines run inside the Q lines, because the coupling
-# inverts once around the ring and the two pairs cannot mirror each other.
-proc crossings {} {
-    global sx sy sw_w sw_nf d_cp d_hub u_pair
+# PAIR ROWS
+# Each pair is one row of 5 um fingers across the core's axis, in two-finger units
+# ordered ABBAABBAABBA so that both devices share one centroid, with a dummy finger
+# (E) at each end. The switch devices share no node, so an isolation finger (I) with
+# its gate on the substrate ring parts each A group from the next B group. Each group
+# is one generator cell; neighbouring cells overlap on their shared strip. A and B
+# take their gate contacts on the sides named in pads, and E and I theirs on the
+# other side, tied to the ring, so that no two gate nets meet. Every cell has the
+# same gate via setting, since that setting moves the strips' via columns.
+set sw_row {E A A I B B B B I A A A A I B B B B I A A A A I B B B B I A A E}
+set cp_row {E A A B B B B A A A A B B B B A A A A B B B B A A E}
+
+proc finger_u {j n} { expr {($j - ($n - 1) / 2.) * 0.51} }
+proc strip_u {k n} { expr {($k - $n / 2.) * 0.51} }
+proc groups {fingers} {
+    set out {}
+    set j 0
+    while {$j < [llength $fingers]} {
+        set letter [lindex $fingers $j]
+        set count 1
+        if {$letter in {A B}} {
+            while {[lindex $fingers [expr {$j + $count}]] eq $letter} { incr count }
+        }
+        lappend out [list $letter $j $count]
+        incr j $count
+    }
+    return $out
+}
+# Nets of the strips: an A or B group alternates source and drain from its source
+# end, and a dummy's outer strip takes the net of its inner one.
+proc strip_nets {fingers a b} {
+    set n [llength $fingers]
+    set nets [lrepeat [expr {$n + 1}] {}]
+    foreach group [groups $fingers] {
+        lassign $group letter first count
+        if {$letter ni {A B}} continue
+        set pair [expr {$letter eq "A" ? $a : $b}]
+        for {set k 0} {$k <= $count} {incr k} { lset nets [expr {$first + $k}] [lindex $pair [expr {$k % 2}]] }
+    }
+    lset nets 0 [lindex $nets 1]
+    lset nets $n [lindex $nets [expr {$n - 1}]]
+    return $nets
+}
+# Draw a row at depth dc; a and b are the {source drain} nets, pads the gate side of
+# each letter (1 outer, -1 inner), bars {net offset u1 u2} the Metal3 strip bars.
+proc row {fingers dc a b pads bars} {
+    global cells sx sy sw_w
     set sx 1
-    foreach sy {-1 1} feed_p {1.8 -3.0} feed_n {-1.8 3.0} {
-        hw m3 $d_hub [expr {-$u_pair + 3.31}] 2.05
-        v via3 0.6 $d_hub
-        hw m3 $d_hub 3.7 [expr {$u_pair - 3.31}]
-        up 3.9 $d_hub 3 5
-        hw m5 $d_hub -2.05 4.15
-        v via4 -0.6 $d_hub
-        v via3 $feed_p $d_hub
-        v via4 $feed_n $d_hub
-        set dg [expr {$d_cp - $sw_w/2. - 0.22}]
-        foreach u [list $feed_p $feed_n] {
-            vw m4 $u $d_hub [expr {-$dg}] 0.4
+    set n [llength $fingers]
+    set half_w [expr {$sw_w/2.}]
+    foreach group [groups $fingers] {
+        lassign $group letter first count
+        set side [dict get $pads $letter]
+        set top [expr {$side > 0 ? 1 : 0}]
+        set key "row $count $top"
+        if {![info exists cells($key)]} {
+            set cells($key) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sw_w l 0.13 nf $count guard 0 \
+                conn_gates 1 viagate 100 viasrc 100 viadrn 100 topc $top botc [expr {1 - $top}]]
+        }
+        set uc [expr {([finger_u $first $n] + [finger_u [expr {$first + $count - 1}] $n]) / 2.}]
+        # The generator centres its cell on the box that holds the gate pad, 0.095 um off the active.
+        set y [g [expr {$sy*($dc + $side*0.095)}]]
+        set x [g $uc]
+        box $x $y $x $y
+        if {$sy > 0} { getcell $cells($key) child 0 0 parent $x $y } else { getcell $cells($key) v child 0 0 parent $x $y }
+        # E and I gates: Metal1 onto the ring, and Metal2 out to the minimum area
+        if {$letter ni {A B}} {
+            r m1 [expr {$uc - 0.1}] [expr {$dc + $side*2.72}] [expr {$uc + 0.1}] [expr {$dc + $side*3.09}]
+            r m2 [expr {$uc - 0.145}] [expr {$dc + $side*2.72}] [expr {$uc + 0.145}] [expr {$dc + $side*3.4}]
         }
     }
-    # coupling gate taps
-    foreach sy {-1 1} u_via {3.0 1.8} {
-        foreach s {-1 1} {
-            set to [expr {$s*($u_via - 0.25)}]
-            gate [expr {$s*$u_pair}] $d_cp $sw_w 0.13 $sw_nf -1 $to [expr {$s*$u_via}]
-            v via3 [expr {$s*$u_via}] [expr {$d_cp - $sw_w/2. - 0.22}]
+    # substrate ring on the centre lines of its contacts
+    set hu [expr {$n/2.*0.51 + 0.51}]
+    set y1 [expr {$sy*($dc - ($half_w + 0.59))}]; set y2 [expr {$sy*($dc + $half_w + 0.59)}]
+    box [g -$hu] [g [expr {min($y1,$y2)}]] [g $hu] [g [expr {max($y1,$y2)}]]
+    sg13g2::subconn_guard_draw
+    # strip bars
+    set nets [strip_nets $fingers $a $b]
+    foreach bar $bars {
+        lassign $bar net offset u1 u2
+        for {set k 0} {$k <= $n} {incr k} {
+            if {[lindex $nets $k] eq $net} { v via2 [strip_u $k $n] [expr {$dc + $offset}] 0.2 0.4 }
         }
+        hw m3 [expr {$dc + $offset}] $u1 $u2 0.4
     }
+}
+# Gate contact of each group of a letter onto a Metal3 bar at the given height on the
+# letter's side; a bar beyond the pads is reached by a Metal2 stub.
+proc gate_bar {fingers dc letter side height u1 u2} {
+    global sx
+    set sx 1
+    set n [llength $fingers]
+    foreach group [groups $fingers] {
+        lassign $group l first count
+        if {$l ne $letter} continue
+        set uc [expr {([finger_u $first $n] + [finger_u [expr {$first + $count - 1}] $n]) / 2.}]
+        if {$height > 2.72} { vw m2 $uc [expr {$dc + $side*2.72}] [expr {$dc + $side*$height}] 0.31 }
+        v via2 $uc [expr {$dc + $side*$height}] 0.29 0.2
+    }
+    hw m3 [expr {$dc + $side*$height}] $u1 $u2 0.4
+}
+proc jump {u d1 d2 {w 0.4}} {
+    v via3 $u $d1; v via3 $u $d2
+    vw m4 $u $d1 $d2 $w
+}
+
+# Both rows of one core. Switch row: A is the p device (drain outp, gate outn), B the
+# n device; the S/D bars from the inner side are sp, outp, outn and sn, so each tank
+# bar has a tank bar on one side and a source bar on the other; both gate bars lie beyond
+# the ring on Metal2 stubs, so that neither runs beside a source bar, which had put 1.1 fF
+# more on the n tank than on the p tank. Coupling row: A takes
+# cp on the inner side, where the feeds from the other core arrive, and B cn outside.
+proc rows {} {
+    global sx sy sw_row cp_row d_sw d_cp u_var
+    row $sw_row $d_sw {sp outp} {sn outn} {A 1 B 1 I -1 E -1} \
+        [list {sp -1.8 -8.3 8.3} [list outp -0.6 -$u_var 8.3] [list outn 0.6 -8.3 $u_var] {sn 1.8 -8.3 8.3}]
+    gate_bar $sw_row $d_sw A 1 3.7 -7.7 8.2
+    gate_bar $sw_row $d_sw B 1 4.68 -8.2 5.4
+    set sx 1
+    jump 8 [expr {$d_sw + 3.7}] [expr {$d_sw + 0.6}]
+    jump -8 [expr {$d_sw + 4.68}] [expr {$d_sw - 0.6}]
+
+    row $cp_row $d_cp {tail sp} {tail sn} {A -1 B 1 E 1} \
+        {{tail -1.5 -7.2 7.2} {sp 0 -7.2 7.2} {sn 1.5 -7.2 7.2}}
+    gate_bar $cp_row $d_cp A -1 2.72 -5.9 5.9
+    gate_bar $cp_row $d_cp B 1 2.72 -4.4 4.4
+    set sx 1
+    foreach u {-6 -7} { jump $u $d_cp [expr {$d_sw - 1.8}] }
+    foreach u {6 7} { jump $u [expr {$d_cp + 1.5}] [expr {$d_sw + 1.8}] }
+}
+
+# CROSSINGS
+# Each tank feeds the other core's coupling gate on a Metal4 line. All four lines run
+# from just beyond the tank bars of their own switch row to just beyond the outer gate
+# bar of the other coupling row, so they have one length and cross the same bars, and
+# a grounded Metal4 line on either side keeps each from the others. The I lines feed
+# the Q row's B and A gates and the Q lines the I row's A and B gates, since the
+# coupling inverts once around the ring.
+set feeds {
+    ip -3 -1 -0.6  1
+    in  3 -1  0.6 -1
+    qp -1  1 -0.6 -1
+    qn  1  1  0.6  1
+}
+proc crossings {} {
+    global sx sy feeds d_sw d_cp sw_w
+    set sx 1; set sy 1
+    set d_out [expr {$d_sw + 0.9}]
+    set d_in [expr {$d_cp + 3.02}]
+    # net, column, source core, tank bar offset, target gate side
+    foreach {net u core offset target} $feeds {
+        set d_tank [expr {$core*($d_sw + $offset)}]
+        set d_gate [expr {-$core*($d_cp + $target*2.72)}]
+        v via3 $u $d_tank
+        v via3 $u $d_gate
+        vw m4 $u [expr {$core*$d_out}] [expr {-$core*$d_in}] 0.4
+    }
+    # shields, tied through a Metal3 bar on the axis to both coupling rows' rings
+    foreach u {-4 -2 0 2 4} {
+        vw m4 $u -$d_out $d_out 0.4
+        v via3 $u 0
+    }
+    hw m3 0 -4.3 6.3 0.4
+    v via2 6.0 0 0.4; v via1 6.0 0 0.4
+    set ring [expr {$d_cp - $sw_w/2. - 0.59}]
+    vw m1 6.0 -$ring $ring 0.3
 }
 
 # SHARED PINS
@@ -352,6 +481,7 @@ load qvco_core
 foreach sy {-1 1} {
     foreach sx {-1 1} { half }
     centre
+    rows
 }
 crossings
 buses
