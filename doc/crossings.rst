@@ -7,10 +7,11 @@ ranges. We ran each block's shortest bench once at the crossings below with ``ma
 configuration), outside CI. Every run used the extracted ``qvco_core``. The first run was made on
 the sources of 9cfb739 with 28.7 um fixed capacitors, and the benches that started after the
 extraction was flattened (6ed8891) took that netlist, with about 1.5 fF more on each tank node.
-Its ``tune`` missed tuning_low at
-slow_fast_passives, so the fixed capacitors went to 29.2 um and ``tune`` was run again at every
-crossing on the sources of 26ab33c. The ``tune`` figures below come from that second run and the
-rest from the first, which the capacitor change does not touch beyond the core's loop gain.
+Its ``tune`` missed tuning_low at slow_fast_passives, so the fixed capacitors went to 29.2 um. When
+the pairs were interdigitated and the dividers moved (4bbb481, fixed capacitors 29.5 um), ``tune``
+and ``core`` were run again at every crossing (``signoff sim crossings/sasqlo_crossings.toml core
+tune`` at the five crossings). The ``tune`` and ``core`` figures below come from that run on 4bbb481
+and the rest from the first run, since those benches hold no part of the core.
 
 .. list-table::
    :header-rows: 1
@@ -62,60 +63,61 @@ Rows of ``tune``, ``pd`` and ``bias``, and the ``core`` block bench:
      - bias_startup (ns)
      - core loop gain
    * - slow_cold_high
-     - 2.135
-     - 2.547
-     - 691
+     - 2.132
+     - 2.540
+     - 681
      - 0.0004
      - 40.3
-     - 2.40
+     - 2.36
    * - slow_hot_low
-     - 2.180
-     - 2.545
-     - 463
+     - 2.173
+     - 2.522
+     - 475
      - 0.014
      - 40.9
-     - 2.16
+     - 2.14
    * - fast_hot_low
-     - 2.317
-     - 2.664
-     - 461
+     - 2.310
+     - 2.643
+     - 463
      - 0.40
      - 26.4
-     - 2.31
+     - 2.27
    * - slow_fast_passives
-     - 2.395
-     - 2.711
-     - 632
+     - 2.387
+     - 2.669
+     - 633
      - 0.0001
      - 38.6
-     - 2.58
+     - 2.53
    * - fast_slow_passives
-     - 2.091
-     - 2.514
-     - 400.5
+     - 2.084
+     - 2.502
+     - 408.4
      - 0.44
      - 26.9
-     - 2.16
+     - 2.14
 
 Every locked row is met at every crossing, and ``bias_loop_stability`` reads 1.00 at each. The
 detector asserts at every one of 20 mismatch samples at each crossing (least margin 37.8 mV at
 fast_slow_passives) and stays low with the cores off (least margin 212.7 mV). Adjacent bands
-overlap by at least 1.24% at slow_fast_passives, where each band covers only 4.0 to 4.1%.
+overlap by at least 1.24% at slow_fast_passives, where each band covers only 4.0 to 4.1% (first run).
 
 Misses and near misses, each recorded here and not yet mended:
 
 - With 28.7 um fixed capacitors the lowest band at slow_fast_passives stopped at 2.408 GHz and
   missed tuning_low. Fast passives lift every band at a slow process, where the varactor range is
-  smallest. With 29.2 um it reaches 2.395 GHz, inside the limit by 5 MHz and short of the 2.35 GHz
-  aim, and the nominal setting moved from 2.445 to 2.422 GHz at typical.
-- The buffer swing at fast_slow_passives is 400.5 mV in band code 3 at vtune 0.2 V, inside the
-  400 mV limit by 0.5 mV and short of the 440 mV aim. It was 405.9 mV with 28.7 um fixed
-  capacitors. Two buffer changes were tried there on the sources of 26ab33c. A 14 um input pair gave
-  402.9 mV, and a 30 um tail (about 8% more current) gave 386.6 mV, because the tank holds the input
-  gates at vdd and the outputs then swing down into the input pair's triode region. Neither was
-  kept.
-- The top of the span at fast_slow_passives is 2.514 GHz, above the 2.48 GHz limit and short of
-  the 2.53 GHz aim.
+  smallest. With 29.2 um it reached 2.395 GHz. The interdigitated core runs 0.26% faster at equal
+  capacitors, and with 29.5 um it reaches 2.387 GHz, inside the limit by 13 MHz and short of the
+  2.35 GHz aim.
+- The buffer swing at fast_slow_passives is 408.4 mV in band code 3 at vtune 0.2 V, inside the
+  400 mV limit by 8.4 mV and short of the 440 mV aim. On the mirrored core it was 400.5 mV with
+  29.2 um and 405.9 mV with 28.7 um fixed capacitors. Two buffer changes were tried there on the
+  sources of 26ab33c. A 14 um input pair gave 402.9 mV, and a 30 um tail (about 8% more current)
+  gave 386.6 mV, because the tank holds the input gates at vdd and the outputs then swing down into
+  the input pair's triode region. Neither was kept.
+- The top of the span at fast_slow_passives is 2.502 GHz, above the 2.48 GHz limit and short of
+  the 2.53 GHz aim, and at slow_hot_low 2.522 GHz, also short of the aim.
 - The bias rows under mismatch are held to 10% about the typical corner's current, so they miss at
   the crossings by design, where the current itself moves (1.88 to 2.96 mA for the buffers). They
   are sign-off rows at typical only.

@@ -148,6 +148,7 @@ figures are those of ``signoff/sasqlo.toml``.
        predicted 3 degrees for 0.25% tank skew against 0.11 degree measured.
      - minor
      - The phase error per percent of extra capacitance on the I tank is held to at most 1 degree.
-     - ``make skew``: the lead moves by 0.10 degree per percent at typical (extracted core, fixed
-       capacitors of 28.7 um)
+     - ``make skew``: the lead moves by 0.415 degree per percent at typical (interdigitated extracted
+       core, fixed capacitors of 29.5 um, sources of 4bbb481). The mirrored core before it gave
+       0.093 (design failures, skew sensitivity of the interdigitated core)
 
