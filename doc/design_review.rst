@@ -105,9 +105,10 @@ figures are those of ``signoff/sasqlo.toml``.
        and its growth past 10 mV.
      - rows wake_seed_floor and rotation_seed_floor_inverted, _early and _late, on the RMS of both
        tank envelopes, and the single-tank rows wake_seed_floor_i, _q and rotation_seed_floor_i_*,
-       _q_*. Four single-tank rows stay pending, because a beat between the two rotations passes one
-       tank through a null while the other holds the energy. Three recorded attempts are in the
-       design failure notes.
+       _q_*. Two single-tank rows of ``rotation`` stay pending (inverted I, late Q, at
+       slow_cold), because one tank's envelope passes through a null in the first nanoseconds of
+       the start while the other holds the energy. Three recorded attempts are in the design
+       failure notes.
    * - 13
      - ``tune`` with slow and with fast MOS at 1.08 V and 85 C gave buffer swings of 308 and 358 mV.
      - serious

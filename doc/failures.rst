@@ -104,7 +104,14 @@ Envelope dips with skewed seeds
      capacitors and the drawn core would have to be redone.
 
    Stronger coupling rejects the wrong rotation faster and is the only change that helped. It was
-   not carried into the drawn core, and the four single-tank rows stay open.
+   not carried into the drawn core, and the four single-tank rows stayed open.
+
+   With the pairs interdigitated and 29.5 um fixed capacitors (CI run of 9e42d83) those four rows
+   were met and two others missed, both at slow_cold: the I floor with the inverted seed at
+   0.39 mV and the Q floor with the late seed at 0.45 mV. In both the tank envelope reaches 3 to
+   4 mV within the first period after the edge and passes 10 mV within 3 ns, so the null lies in
+   the first nanoseconds of a fast start rather than in a long ring-down. The RMS rows stayed met,
+   at 0.64 mV or more.
 
 Swapped coupling gates lock in antiphase
    With the Q core's coupling gates swapped the two cores lock in antiphase (180 degrees, near

@@ -32,59 +32,64 @@ for capacitance by Magic and with the fingers of each transistor merged back int
 (`layout/merge_fingers.py`). The other blocks are simulated from their schematics, with the kit's
 junction areas and estimated wire loads. No figure below comes from a model.
 
-The drawn core, from `signoff run signoff/qvco_core.toml` in the CI run of commit f2dda41 (SIGNOFF
-PASS), and the tank capacitances from `tools/tank_caps.py` on the extraction that the benches simulate:
+The drawn core has its switch and coupling pairs interdigitated in common-centroid rows with end
+dummies, its four coupling feeds on equal shielded lines, and each core's tails and tail dividers
+between its halves. Its figures come from `signoff run signoff/qvco_core.toml` in the CI run of
+commit 9e42d83 (SIGNOFF PASS), and the tank capacitances from `tools/tank_caps.py` on the extraction
+that the benches simulate:
 
 | Figure | Value |
 |---|---|
 | Area | 25938 um2 (109 x 238 um) |
-| DRC (kit's KLayout deck), LVS (netgen) | no error, 62 devices and 11 ports match |
-| Tank-node wiring capacitance, ip, in, qp, qn | 102.18, 102.22, 102.42, 102.45 fF |
-| I against Q, p against n | 0.24 fF, 0.04 fF |
-| core_quadrature (I tank leading Q, extracted core alone) | 90.078 to 90.084 deg over the three corners |
-| Planted faults | the open feed (lvs) and the swapped Q coupling (core_quadrature) are both caught |
+| DRC (kit's KLayout deck), LVS (netgen) | no error, LVS match |
+| Tank-node wiring capacitance, ip, in, qp, qn | 104.49, 104.86, 104.83, 104.54 fF |
+| I against Q, p against n | 0.34 fF, 0.36 fF |
+| core_quadrature (I tank leading Q, extracted core alone) | 89.953 to 89.961 deg over the three corners |
+| Planted faults | the open switch gate jumper (lvs) and the swapped Q coupling (core_quadrature) are both caught |
 
-Figures of the whole macro with the extracted core, from the CI run of commit f2dda41 (`bash .ci/run` in
-a clean clone with an empty HOME). "Worst" is over the corners or samples that the row covers.
+Figures of the whole macro with the extracted core, from the same CI run of commit 9e42d83
+(`bash .ci/run` in a clean clone with an empty HOME). "Worst" is over the corners or samples that
+the row covers.
 
 | Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
-| tuning_low | at most 2.40 GHz | 2.235 GHz (fast_hot) | 2.219 to 2.235 | `tune`, all corners |
-| tuning_high | at least 2.48 GHz | 2.554 GHz (slow_cold) | 2.554 to 2.686 | `tune`, all corners |
-| swing | at least 400 mV | 520.5 mV (fast_hot) | 520.5 to 603.2 | `tune`, all corners |
+| tuning_low | at most 2.40 GHz | 2.230 GHz (fast_hot) | 2.212 to 2.230 | `tune`, all corners |
+| tuning_high | at least 2.48 GHz | 2.532 GHz (slow_cold) | 2.532 to 2.672 | `tune`, all corners |
+| swing | at least 400 mV | 517.2 mV (fast_hot) | 517.2 to 601.5 | `tune`, all corners |
 | wakeup | at most 1.0 us | 0.313 us | 0.3126 to 0.3127 | `wake`, all corners |
-| phase_error | at most 3 deg | 0.63 deg | 0.014 to 0.63 over 20 samples | `quad`, typical |
+| phase_error | at most 3 deg | 0.64 deg | 0.009 to 0.64 over 20 samples | `quad`, typical |
 | active_current | at most 12 mA | 11.10 mA | | `quad`, typical |
 | powerdown_current | at most 2 uA | 0.44 uA | | `pd`, fast_hot |
-| function | 80 to 100 deg | 90.09 deg | 90.08 to 90.09 | `wake`, all corners |
-| function_typical | 2.40 to 2.48 GHz | 2.423 GHz | | `wake`, typical |
+| function | 80 to 100 deg | 89.95 deg | 89.95 to 89.96 | `wake`, all corners |
+| function_typical | 2.40 to 2.48 GHz | 2.416 GHz | | `wake`, typical |
 | bias_startup | at most 100 ns | 50.5 ns (slow_cold) | 22.3 to 50.5 | `bias`, all corners |
-| rotation_q_inverted, _early, _late | 80 to 100 deg | 90.10 deg | 90.09 to 90.10 | `rotation`, all corners |
-| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.979 mV (fast_hot) | 0.979 to 1.016 | `seed`, all corners |
+| rotation_q_inverted, _early, _late | 80 to 100 deg | 89.96 deg | 89.96 to 90.00 | `rotation`, all corners |
+| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.968 mV (fast_hot) | 0.968 to 1.005 | `seed`, all corners |
 | detector_assert_mismatch | at least 0 mV | 110 mV | 110 to 169 over 20 samples | `detector_margin`, typical |
 | detector_off_mismatch | at least 0 mV | 251 mV | 251 to 310 over 20 samples | `detector_margin`, typical |
-| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.344 mA | 2.344 to 2.698 over 20 samples | `bias_currents`, typical |
-| bias_core_mismatch | 2.34 to 2.86 mA | 2.466 mA | 2.466 to 2.718 over 20 samples | `bias_currents`, typical |
-| wake_seed_floor (both tanks) | at least 0.5 mV | 1.11 mV (fast_hot) | 1.11 to 1.30 | `wake`, all corners |
-| rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.508 mV (early, fast_hot) | 0.508 to 1.046 | `rotation`, all corners |
-| wake_seed_floor_i | at least 0.5 mV | 0.499 mV at fast_hot, not met | 0.499 to 0.598 | `wake`, all corners |
-| rotation_seed_floor_q_inverted | at least 0.5 mV | 0.40 mV at slow_cold, not met | 0.40 to 0.51 | `rotation`, all corners |
-| rotation_seed_floor_i_early, _q_early | at least 0.5 mV | 0.059 and 0.27 mV, not met | 0.059 to 0.38 | `rotation`, all corners |
-| other single-tank seed floors | at least 0.5 mV | 0.797 mV | 0.797 to 1.71 | `wake` and `rotation`, all corners |
+| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.330 mA | 2.330 to 2.678 over 20 samples | `bias_currents`, typical |
+| bias_core_mismatch | 2.34 to 2.86 mA | 2.480 mA | 2.480 to 2.718 over 20 samples | `bias_currents`, typical |
+| wake_seed_floor (both tanks) | at least 0.5 mV | 2.65 mV (slow_cold) | 2.65 to 3.98 | `wake`, all corners |
+| wake_seed_floor_i, _q | at least 0.5 mV | 0.96 mV (I, slow_cold) | 0.96 to 5.18 | `wake`, all corners |
+| rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.64 mV (late, slow_cold) | 0.64 to 2.82 | `rotation`, all corners |
+| rotation_seed_floor_i_inverted | at least 0.5 mV | 0.39 mV at slow_cold, not met | 0.39 to 2.73 | `rotation`, all corners |
+| rotation_seed_floor_q_late | at least 0.5 mV | 0.45 mV at slow_cold, not met | 0.45 to 4.33 | `rotation`, all corners |
+| other single-tank seed floors of `rotation` | at least 0.5 mV | 0.545 mV (I, early, fast_hot) | 0.545 to 3.35 | `rotation`, all corners |
 
-That run ended SIGNOFF OPEN for `sasqlo`: every failure is on `signoff/pending`, and the planted
-swap of the Q coupling was caught by the rotation rows. The model, logic bench, flow and
-phase-noise rows are not built. The benches summed to 105.6 CPU-minutes (`tools/bench_times.py`
-in the CI log) and the run took 20.6 minutes on 8 cores.
+That run ended SIGNOFF FAIL for `sasqlo`, because the two single-tank floors above had been met
+before and were not yet on `signoff/pending`, and four rows on that list had come to be met. With
+the list mended, every failure of that run is on it. The planted swap of the Q coupling was caught
+by the rotation rows. The model, logic bench, flow and phase-noise rows are not built. The benches
+summed to 129.4 CPU-minutes (`tools/bench_times.py`), and the run took 24.5 minutes on 8 cores.
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Phase error per percent of extra capacitance on the I tank | the lead moves by 0.10 deg per percent | `make skew`, typical, extracted core with 28.7 um fixed capacitors (sources of 6ed8891) |
-| Core current a core, zero swing and running | 2.59 and 2.76 mA | `quad`, typical, CI run of f2dda41 |
-| Band overlap, adjacent bands | at least 1.23% at slow_cold, 4.5% at typical, 7.2% at fast_hot | `tune`, CI run of f2dda41 |
-| Crossings | every locked row met, swing 400.5 mV at fast MOS with slow passives | `make crossings`, extracted core (Crossings note) |
+| Phase error per percent of extra capacitance on the I tank | the lead moves by 0.415 deg per percent | `make skew`, typical, extracted core, sources of 4bbb481 |
+| Core current a core, zero swing and running | 2.59 and 2.77 mA | `quad`, typical, CI run of 9e42d83 |
+| Band overlap, adjacent bands | at least 1.13% at slow_cold, 4.55% at typical, 7.16% at fast_hot | `tune`, CI run of 9e42d83 |
+| Crossings | every locked row met, swing 408.4 mV at fast MOS with slow passives | `make crossings` benches on the extracted core of 4bbb481 (Crossings note) |
 
 The nominal setting, band code 2 at vtune 0.6 V, runs at 2.42 GHz at typical. The fixed
 capacitors were enlarged so that the lowest band reaches 2.40 GHz with slow MOS and fast passives,
