@@ -77,10 +77,11 @@ the row covers.
 | other single-tank seed floors of `rotation` | at least 0.5 mV | 0.545 mV (I, early, fast_hot) | 0.545 to 3.35 | `rotation`, all corners |
 
 That run ended SIGNOFF FAIL for `sasqlo`, because the two single-tank floors above had been met
-before and were not yet on `signoff/pending`, and four rows on that list had come to be met. With
-the list mended, every failure of that run is on it. The planted swap of the Q coupling was caught
-by the rotation rows. The model, logic bench, flow and phase-noise rows are not built. The benches
-summed to 129.4 CPU-minutes (`tools/bench_times.py`), and the run took 24.5 minutes on 8 cores.
+before and were not yet on `signoff/pending`, and four rows on that list had come to be met. The CI
+run of 4a97f23, with the list mended, gave the same figures and ended SIGNOFF OPEN: every failure is
+on the list. In both runs the planted swap of the Q coupling was caught by the rotation rows. The
+model, logic bench, flow and phase-noise rows are not built. The benches summed to 129.4 and 114.1
+CPU-minutes (`tools/bench_times.py`), and the runs took 24.5 and 23.4 minutes on 8 cores.
 
 Other figures:
 
