@@ -11,7 +11,10 @@ Its ``tune`` missed tuning_low at slow_fast_passives, so the fixed capacitors we
 the pairs were interdigitated and the dividers moved (4bbb481, fixed capacitors 29.5 um), ``tune``
 and ``core`` were run again at every crossing (``signoff sim crossings/sasqlo_crossings.toml core
 tune`` at the five crossings). The ``tune`` and ``core`` figures below come from that run on 4bbb481
-and the rest from the first run, since those benches hold no part of the core.
+and the rest from the first run. Of those, ``pd`` and ``bias`` hold the core as a load, and were not
+run again at the crossings. At the sign-off corners the interdigitated core moved them little
+(0.436 against 0.44 uA in power-down at fast_hot, and 50.5 ns of bias start-up at slow_cold in both,
+CI runs of 9e42d83 and f2dda41).
 
 .. list-table::
    :header-rows: 1
