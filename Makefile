@@ -2,9 +2,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl layout layout_png setup test check signoff wake blocks skew crossings clean
+.PHONY: all rtl model flow layout layout_png datasheet_plots setup test check signoff wake blocks skew crossings clean
 
-all: rtl layout
+all: rtl model layout flow
 
 # RTL
 rtl: $(BUILD)/sasqlo_seq.vvp
@@ -13,6 +13,22 @@ rtl: $(BUILD)/sasqlo_seq.vvp
 $(BUILD)/sasqlo_seq.vvp: rtl/sasqlo_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s sasqlo_seq -o $@ $<
+
+# MODEL
+model: $(BUILD)/sasqlo_model.osdi
+
+$(BUILD)/sasqlo_model.osdi: model/sasqlo_model.va
+	mkdir -p $(BUILD)
+	openvaf $< -o $@
+
+# FLOW
+# run.sh empties build/flow first, because ORFS does not track its configuration.
+FLOW_FILES := flow/run.sh flow/config.mk flow/sasqlo_seq.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+
+flow: $(BUILD)/flow/sasqlo_seq.v
+
+$(BUILD)/flow/sasqlo_seq.v: rtl/sasqlo_seq.sv $(FLOW_FILES)
+	flow/run.sh
 
 # LAYOUT
 # Magic draws qvco_core from the kit's device generators, and KLayout then adds the
@@ -42,6 +58,14 @@ layout_png: doc/qvco_core_layout.png
 
 doc/qvco_core_layout.png: $(BUILD)/layout/qvco_core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+# DATASHEET CURVES
+# Drawn from a finished sign-off run of the sasqlo configuration, outside CI.
+SIGNOFF_RUN ?= $(BUILD)/signoff/sasqlo
+
+datasheet_plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-doc.txt
+	$(PYTHON) doc/plots.py $(SIGNOFF_RUN)
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.stamp

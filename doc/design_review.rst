@@ -80,9 +80,10 @@ figures are those of ``signoff/sasqlo.toml``.
        ``pd`` pulse in mid-count left the counter short.
      - minor
      - ``rst_n`` clears every flop, and ``pd`` clears the state, the counter and both synchronisers.
-     - ``seq_check`` shows a ``pd`` pulse in mid-count clearing every output and a later wake-up
-       starting afresh. The logic bench with its reset test is not built yet and is listed as pending
-       (rows sequencer_reset, sequencer_bench).
+     - the ``logic`` bench (row sequencer_bench) with a ``pd`` pulse in mid-count and ``rst_n`` in
+       mid-sequence, each clearing every output before a fresh wake-up, and its Icarus reset test on
+       the RTL and on the routed netlist (row sequencer_reset); ``seq_check`` in the transistor
+       wrapper
    * - 10
      - The CPU estimate left out ``tune`` and ``model``.
      - minor
@@ -122,19 +123,25 @@ figures are those of ``signoff/sasqlo.toml``.
        at the first check after ``core_en``.
      - serious
      - The synchroniser is held clear while ``core_en`` is low.
-     - ``seq_check`` forces ``amp_ok`` high before a wake-up, and ``ready`` comes 93.7 ns (three
-       cycles) after ``core_en``
+     - the ``logic`` bench forces ``amp_ok`` high from the start and before ``core_en``, and
+       ``ready`` must wait three edges of its synchroniser after ``core_en`` (row sequencer_bench);
+       ``seq_check``
    * - 15
      - ``timeout`` at count 32 came about 1.09 us after the release.
      - minor
      - The limit is 28 counts, so ``timeout`` comes 968.9 ns after a release at the worst phase.
        29 counts would land it a clock-to-output delay past 1.0 us.
-     - ``seq_check`` (``timeout_ns``)
+     - the ``logic`` bench, whose time-out case fails a ``timeout`` later than 1.0 us after the
+       release (968.6 ns measured, row sequencer_bench); ``seq_check``
    * - 16
      - A model fitted from ``tune_array`` alone is some 15% high in frequency.
      - serious
-     - The model is not built yet.
-     - Listed as pending (model, model_frequency).
+     - The ``model`` bench takes the bank steps and the varactor's C-V from ``tune_array`` alone,
+       and the core's own capacitance, the oscillation's offset from the tank resonance and the
+       varactor's span under swing from the extracted ``qvco_core`` oscillating with its loads
+       at band codes 0 and 3. It compares the model with the whole macro at codes 1 and 2.
+     - row model_frequency at every corner; the planted swap of the band pins inside
+       ``qvco_core``, which the bank steps from ``tune_array`` cannot follow
    * - 17
      - Faults aimed at long benches and the added parts would take CI past 40 minutes, and a 2-core
        machine must finish within 120 minutes.

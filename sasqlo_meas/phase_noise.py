@@ -1,0 +1,376 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .meter import MeasurementError, amplitude, envelope, frequency, read_waveforms
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+OFFSET = 1e6                      # Hz from the carrier
+NOMINAL_CODE = 2
+NOMINAL_TUNE = 0.6
+SEED_VOLTS = 1e-3
+TRAN_STOP = 40e-9
+TRAN_WINDOW = 15e-9
+SETTLED = 0.02                    # relative envelope change over the window
+MIN_SWING = 0.1                   # V, below this the core did not start
+FLOOR_BAND = (90e6, 1.1e9)
+FLOOR_FLATNESS = 1.25             # largest over smallest density in FLOOR_BAND
+FLICKER_LIMIT = 10e6
+MAX_OFFSET = 1e-3                 # V across the tank at the noise operating point
+MIN_CORE_CURRENT = 1e-3           # A drawn by the cores at the noise operating point
+FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|no simulations run"
+                     r"|Unknown model type|Transient op started", re.M | re.I)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def finite_positive(name, value, allow_zero=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or number < 0 or (number == 0 and not allow_zero):
+        raise MeasurementError(f"{name} out of range: {number}")
+    return number
+
+
+def kelvin(temp_c):
+    return finite_positive("temperature", float(temp_c) + 273.15)
+
+
+# LEESON
+# The figure is a Leeson estimate from .noise at the balanced operating point, not a periodic
+# noise analysis, which ngspice lacks. It misses the switching of the pair, which lowers its
+# noise, and the tail noise that the switching folds onto the carrier. The flicker corner is
+# the devices' own, taken as the corner of the phase noise.
+def tank_noise(resistance, temp_c):
+    """Differential noise current density of the tank's parallel loss, A^2/Hz."""
+    return 4 * BOLTZMANN * kelvin(temp_c) / resistance
+
+
+def noise_factor(device_density, resistance, temp_c):
+    device_density = finite_positive("device noise density", device_density, allow_zero=True)
+    resistance = finite_positive("tank resistance", resistance)
+    return 1 + device_density / tank_noise(resistance, temp_c)
+
+
+def leeson_dbc_hz(offset, carrier, loaded_q, resistance, swing, factor, corner, temp_c):
+    """L(offset) = 2FkT/P (1 + (f0/(2 Q offset))^2) (1 + fc/offset), with P = swing^2/(2 R)."""
+    offset = finite_positive("offset", offset)
+    carrier = finite_positive("carrier frequency", carrier)
+    loaded_q = finite_positive("loaded Q", loaded_q)
+    resistance = finite_positive("tank resistance", resistance)
+    swing = finite_positive("swing", swing)
+    factor = finite_positive("noise factor", factor)
+    corner = finite_positive("flicker corner", corner, allow_zero=True)
+    if factor < 1:
+        raise MeasurementError(f"noise factor below 1: {factor}")
+    power = swing ** 2 / (2 * resistance)
+    white = 2 * factor * BOLTZMANN * kelvin(temp_c) / power
+    shaping = 1 + (carrier / (2 * loaded_q * offset)) ** 2
+    return 10 * math.log10(white * shaping * (1 + corner / offset))
+
+
+# SPECTRUM REDUCTION
+def _curve(freq, values, name):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if freq.ndim != 1 or freq.shape != values.shape or len(freq) < 8:
+        raise MeasurementError(f"{name}: needs at least 8 points of frequency and value")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasurementError(f"{name}: NaN or infinite value")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasurementError(f"{name}: frequency is not positive and increasing")
+    if np.any(values <= 0):
+        raise MeasurementError(f"{name}: value not positive")
+    return freq, values
+
+
+def tank_q(freq, impedance):
+    """Peak, parallel resistance and Q from the half-power points of |Z|."""
+    freq, impedance = _curve(freq, impedance, "tank impedance")
+    peak = int(np.argmax(impedance))
+    half = impedance[peak] / math.sqrt(2)
+    below = np.nonzero(impedance[:peak] < half)[0]
+    above = np.nonzero(impedance[peak:] < half)[0]
+    if not len(below) or not len(above):
+        raise MeasurementError("tank impedance: a half-power point lies outside the sweep")
+    low, high = below[-1], peak + above[0]
+    f_low = np.interp(half, impedance[low:low + 2], freq[low:low + 2])
+    f_high = np.interp(half, impedance[high - 1:high + 1][::-1], freq[high - 1:high + 1][::-1])
+    centre = math.sqrt(f_low * f_high)
+    return dict(freq=float(freq[peak]), resistance=float(impedance[peak]), q=centre / (f_high - f_low))
+
+
+def white_floor(freq, density, band=FLOOR_BAND):
+    freq, density = _curve(freq, density, "noise spectrum")
+    inside = density[(freq >= band[0]) & (freq <= band[1])]
+    if len(inside) < 5:
+        raise MeasurementError(f"noise spectrum: {len(inside)} points between {band[0]:g} and {band[1]:g} Hz")
+    if inside.max() > FLOOR_FLATNESS * inside.min():
+        raise MeasurementError("noise spectrum: no white floor between "
+                               f"{band[0]:g} and {band[1]:g} Hz (spread {inside.max() / inside.min():.3g})")
+    return float(np.median(inside))
+
+
+def flicker_corner(freq, density, floor, white, limit=FLICKER_LIMIT):
+    """Frequency below limit where the rise over the floor reaches white, or 0 if it never does."""
+    freq, density = _curve(freq, density, "noise spectrum")
+    floor = finite_positive("noise floor", floor)
+    white = finite_positive("white noise level", white)
+    below = freq <= limit
+    freq, excess = freq[below], density[below] - floor
+    if len(freq) < 2:
+        raise MeasurementError(f"noise spectrum: under two points below {limit:g} Hz")
+    over = np.nonzero(excess >= white)[0]
+    if not len(over):
+        return 0.0
+    top = over[-1]
+    if top == len(freq) - 1:
+        raise MeasurementError(f"noise spectrum: flicker noise exceeds the white level up to {limit:g} Hz")
+    if excess[top + 1] <= 0:
+        share = (excess[top] - white) / (excess[top] - excess[top + 1])
+        return float(freq[top] + share * (freq[top + 1] - freq[top]))
+    share = math.log(excess[top] / white) / math.log(excess[top] / excess[top + 1])
+    return float(freq[top] * (freq[top + 1] / freq[top]) ** share)
+
+
+# FILES
+def read_column(path, scale, name):
+    data = read_waveforms(path, scale=scale)
+    if name not in data:
+        raise MeasurementError(f"{path}: no column {name}")
+    return data[scale], data[name]
+
+
+def read_tank(path):
+    return read_column(path, "frequency", "zdiff")
+
+
+def read_spectrum(path):
+    freq, root_density = read_column(path, "frequency", "inoise_spectrum")
+    return freq, root_density ** 2
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
+
+
+def quiet_inductor(text):
+    """The tank inductor as tank_inductor_quiet, with noiseless series resistors."""
+    found = re.search(r"^\.subckt\s+tank_inductor\b(.*?)^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not found:
+        raise MeasurementError("no .subckt tank_inductor in the inductor file")
+    lines, resistors = [], 0
+    for line in found.group(0).splitlines():
+        if re.match(r"\.subckt\s+tank_inductor\b", line, re.I):
+            line = re.sub(r"tank_inductor\b", "tank_inductor_quiet", line, count=1)
+        elif re.match(r"R\w*\s", line, re.I):
+            line = line.split(";")[0].rstrip() + " noisy=0"
+            resistors += 1
+        elif re.match(r"\.ends\b", line, re.I):
+            line = ".ends tank_inductor_quiet"
+        lines.append(line)
+    if not resistors:
+        raise MeasurementError("the tank inductor has no series resistor")
+    return "\n".join(lines) + "\n"
+
+
+def wire_loads():
+    text = (ROOT / "circuits/sasqlo.sp").read_text()
+    loads = {}
+    for net in ("ip", "in", "qp", "qn"):
+        found = re.search(rf"^Cw_{net}\s+{net}\s+vss\s+(\S+)", text, re.M)
+        if not found:
+            raise MeasurementError(f"circuits/sasqlo.sp: no tank wire load Cw_{net}")
+        loads[net] = found.group(1)
+    return loads
+
+
+# DECKS
+def circuit(core_on, inductor="tank_inductor"):
+    # Bench resistors are noiseless, so .noise holds only the macro's own devices and tank.
+    loads = wire_loads()
+    return f""".include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/benches/mixer_load.sp
+
+* MACRO PARTS
+Xbias bias_en vb_core vb_buf vb_det vdd 0 bias_gen
+Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd 0 qvco_core
+Xind_i ip in vdd {inductor}
+Xind_q qp qn vdd {inductor}
+Xbuf_i ip in lo_ip lo_in vb_buf vdd 0 lo_buffer
+Xbuf_q qp qn lo_qp lo_qn vb_buf vdd 0 lo_buffer
+Cw_ip ip 0 {loads['ip']}
+Cw_in in 0 {loads['in']}
+Cw_qp qp 0 {loads['qp']}
+Cw_qn qn 0 {loads['qn']}
+
+* MIXER LOAD
+Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
+Rmid mid mid_src 2k noisy=0
+Vmid mid_src 0 {{vdd/2}}
+
+* SUPPLY AND STATIC PINS
+Vdd vdd_src 0 {{vdd}}
+Rdd vdd_src vdd 0.5 noisy=0
+Vbias_en bias_en_src 0 {{vdd}}
+Rbias_en bias_en_src bias_en 1k noisy=0
+Vcore_en core_en_src 0 {{vdd*{core_on}}}
+Rcore_en core_en_src core_en 1k noisy=0
+Vtune tune_src 0 {NOMINAL_TUNE}
+Rtune tune_src vtune 1k noisy=0
+Vband0 band0_src 0 {{vdd*{NOMINAL_CODE % 2}}}
+Rband0 band0_src band0 1k noisy=0
+Vband1 band1_src 0 {{vdd*{NOMINAL_CODE // 2}}}
+Rband1 band1_src band1 1k noisy=0
+
+* TANK PROBE
+Iac in ip dc 0 ac 1
+"""
+
+
+def tank_deck():
+    return f"""I tank impedance with the cores held off
+{circuit(0)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+op
+let idd = -1000 * i(vdd)
+echo "idd_ma = $&idd"
+ac lin 1801 1.6g 3.4g
+let zdiff = mag(v(ip) - v(in))
+wrdata tank.dat zdiff
+.endc
+.end
+"""
+
+
+def running_deck():
+    half = SEED_VOLTS / 2
+    return f"""qvco_core running from the seed, for swing and frequency
+{circuit(1)}
+.ic v(ip)={{vdd+{half}}} v(in)={{vdd-{half}}} v(qp)={{vdd+{half}}} v(qn)={{vdd-{half}}}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+save ip in
+tran 5p {TRAN_STOP:g} 0 5p
+wrdata running.dat v(ip) v(in)
+.endc
+.end
+"""
+
+
+def noise_deck():
+    quiet = quiet_inductor((ROOT / "circuits/tank_inductor.sp").read_text())
+    # KLU breaks .noise, so the deck names the Sparse solver. The inductor's own loss is
+    # noiseless here, because it enters the estimate through the tank resistance instead.
+    return f"""I tank noise at the running operating point before oscillation
+{circuit(1, "tank_inductor_quiet")}
+{quiet}
+.options sparse
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+op
+let idd = -1000 * i(vdd)
+let offset = 1000 * (v(ip) - v(in))
+echo "idd_ma = $&idd"
+echo "offset_mv = $&offset"
+noise v(ip,in) Iac dec 10 1k 1.1g
+setplot noise1
+wrdata noise.dat inoise_spectrum
+.endc
+.end
+"""
+
+
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or FAILURE.search(output):
+        raise MeasurementError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return output
+
+
+def read_running(path):
+    wave = read_waveforms(path)
+    time = wave["time"]
+    window = time >= time[-1] - TRAN_WINDOW
+    time, positive, negative = time[window], wave["v(ip)"][window], wave["v(in)"][window]
+    swing = amplitude(time, positive, negative)
+    if swing < MIN_SWING:
+        raise MeasurementError(f"tank swing {swing * 1e3:.3g} mV, the core did not start")
+    _, peaks = envelope(time, positive - negative, level=0.0)
+    third = max(len(peaks) // 3, 1)
+    change = abs(peaks[-third:].mean() - peaks[:third].mean()) / peaks.mean()
+    if change > SETTLED:
+        raise MeasurementError(f"tank swing changes by {100 * change:.3g}% over the last {TRAN_WINDOW * 1e9:g} ns")
+    return dict(swing=swing, freq=frequency(time, positive - negative))
+
+
+# BENCH
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+
+        off = figures(run_deck(folder, "tank", tank_deck()))
+        tank = tank_q(*read_tank(folder / "tank.dat"))
+
+        run_deck(folder, "running", running_deck())
+        running = read_running(folder / "running.dat")
+
+        on = figures(run_deck(folder, "noise", noise_deck()))
+        if abs(on["offset_mv"]) > MAX_OFFSET * 1e3:
+            raise MeasurementError(f"noise operating point is not balanced ({on['offset_mv']:.3g} mV)")
+        if on["idd_ma"] - off["idd_ma"] < MIN_CORE_CURRENT * 1e3:
+            raise MeasurementError("the cores draw no current at the noise operating point")
+        # Read the device floor well below the carrier. At the balanced point both cores'
+        # modes grow, and near the carrier .noise brings the other core's noise into this
+        # tank through that growth, about 2.4 times the floor at typical.
+        freq, density = read_spectrum(folder / "noise.dat")
+        floor = white_floor(freq, density)
+        factor = noise_factor(floor, tank["resistance"], temp_c)
+        white = factor * tank_noise(tank["resistance"], temp_c)
+        corner = flicker_corner(freq, density, floor, white)
+
+        estimate = leeson_dbc_hz(OFFSET, running["freq"], tank["q"], tank["resistance"],
+                                 running["swing"], factor, corner, temp_c)
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"pn: {error}", file=sys.stderr)
+        return 1
+
+    emit("leeson_dbc_hz", estimate)
+    emit("loaded_q", tank["q"])
+    emit("tank_ohm", tank["resistance"])
+    emit("tank_ghz", tank["freq"] / 1e9)
+    emit("swing_mv", running["swing"] * 1e3)
+    emit("freq_ghz", running["freq"] / 1e9)
+    emit("noise_factor", factor)
+    emit("flicker_corner_hz", corner)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
