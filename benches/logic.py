@@ -340,7 +340,15 @@ def simulate(name, case, folder, values):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("case.dat", "case.log"):
         (folder / stale).unlink(missing_ok=True)
-    (folder / "seq_cosim.inc").write_text(fill(WRAPPER.read_text(), values))
+    # ngspice lowercases the d_cosim card, so a project path with capitals would not open. The
+    # sequencer image is linked into the run folder under a lowercase name instead.
+    image = folder / "sequencer.vvp"
+    image.unlink(missing_ok=True)
+    image.symlink_to(SEQUENCER_VVP)
+    wrapper = WRAPPER.read_text().replace("$ROOT/build/sasqlo_seq.vvp", "sequencer.vvp")
+    if "sequencer.vvp" not in wrapper:
+        raise SimulationError(f"{WRAPPER}: no sim_args naming $ROOT/build/sasqlo_seq.vvp")
+    (folder / "seq_cosim.inc").write_text(fill(wrapper, values))
     (folder / "case.param").write_text(
         "".join(f".param {key}={value:.9g}\n" for key, value in case.deck_params().items()))
     (folder / "case.sp").write_text(fill(DECK.read_text(), values))

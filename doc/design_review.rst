@@ -147,7 +147,9 @@ figures are those of ``signoff/sasqlo.toml``.
        machine must finish within 120 minutes.
      - serious
      - The swapped Q coupling aims at ``rotation`` (120 ns records) in the macro and at
-       ``core_start`` in ``qvco_core``, and the broken connection at LVS. ``tune`` and ``quad`` were
+       ``core_start`` in ``qvco_core``, the broken connection at LVS, the swapped band pins at
+       ``model`` (about 3.3 minutes a corner) and the early ``core_en`` at ``logic`` (about
+       30 CPU-seconds). ``tune`` and ``quad`` were
        shortened to the settled part of their records, and the extracted core's fingers are merged
        into one transistor each. The CI log prints the summed bench time.
      - ``tools/bench_times.py`` in the CI log

@@ -232,6 +232,33 @@ Bias mismatch on the buffer current
    2.9 um carrying six times the reference current brings that to 2.34 to 2.70 mA
    (``bias_currents``), at 240 uA more in the generator.
 
+Model
+-----
+
+Phase node scaled to nanoseconds
+   The first model integrated the phase in cycles times 1e-9, so the node moved by a few nV each
+   step, far below ngspice's absolute voltage tolerance, while the outputs took the cosine of 1e9
+   times it. With the fitted parameters the transient stopped at 30 ns with "timestep too small"
+   on ``lo_ip``. One volt on the phase node is now one cycle.
+
+Envelope that ran away below zero
+   The logistic envelope had a second equilibrium at zero, and once the solver put it a little
+   below, the growth term drove it further negative and the outputs grew without bound. The growth
+   term now uses the positive part of the envelope plus a small offset.
+
+Small-signal tuning span too wide
+   With the varactor's C-V from an AC run of ``tune_array`` alone, the fit to the oscillating core
+   left errors of up to 1.16% at its own points, with the model's tuning span wider than the
+   core's at every band (``model`` at typical). The tank swing averages the varactor's C-V over each
+   cycle, so the fit now scales the varactor's span with the core's capacitance and coupling
+   factor. The scale came out at 0.80 at typical, 0.79 at slow_cold and 0.86 at fast_hot, and the
+   fit points at typical then agree within 0.21%.
+
+Parameter range of the model
+   ngspice enforces a Verilog-A parameter's declared range, and the first ``amp_threshold`` range of
+   (0:1) aborted the logic bench's case in which ``amp_ok`` never comes ("Parameter amp_threshold is
+   out of bounds"). The range is now open above.
+
 Sequencer and benches
 ---------------------
 
@@ -266,3 +293,19 @@ One analysis per co-simulation
 Expressions in echo
    ``echo "x = $&{expr}"`` printed the expression as text, so no figure came out. A vector is made with
    ``let`` first and then printed.
+
+Missing sequencer image in d_cosim
+   With no ``build/sasqlo_seq.vvp``, d_cosim prints "Unable to open input file" and the run goes on
+   with no sequencer, and ngspice exits 0. The logic bench treats that line as a failed run.
+
+Release phase too close to the clock edge
+   In the logic bench a ``pd`` release 0.25 ns after a ``clk_ref`` edge at the source was ambiguous,
+   because the clock reaches d_cosim 0.12 ns after its source edge and the bridges can take ``pd``
+   one 0.2 ns step late. At that phase a one-flop ``pd`` synchroniser passed. The slowest phase in the
+   logic bench is now 0.5 ns after the edge.
+
+Capitals in the project path
+   The first CI run of the logic bench (ef88a93, in a clone under a folder with a capital letter)
+   failed at every case with "Unable to open input file": ngspice lowercases the d_cosim card, and
+   with it the path of the sequencer image. Runs in lowercase folders had passed. The bench now links
+   the image into each run folder under a lowercase name.
