@@ -1,0 +1,269 @@
+Sasqlo datasheet
+================
+
+Sasqlo is a power-gated 2.4 GHz quadrature LC VCO hard macro for the radio of a wireless
+microcontroller, on IHP SG13G2 with 1.2 V sg13_lv devices. Two NMOS cross-coupled LC cores share
+one rotation through coupling transistors stacked in series with their switch pairs. Each core has
+a switched-bias tail, whose two devices are gated by the two tank outputs through cap_cmim
+dividers. A tuning array of accumulation varactors and a 2-bit cap_cmim bank sets the frequency.
+rppd-loaded buffers drive the four LO outputs into a passive mixer. An amplitude detector tells the
+sequencer when both phases run. The sequencer on the 32 MHz reference brings up the bias and then
+the cores from power-down, and raises ``ready`` about 0.31 us after the release.
+
+.. code-block:: text
+
+    vdd --+------------------------------+
+     [tank inductor I]          [tank inductor Q]
+          | ip, in                       | qp, qn
+     +----+----------- qvco_core --------+----------------+
+     | tuning array I   core I + coupling I (gates qp, qn) |
+     | tuning array Q   core Q + coupling Q (gates in, ip) |
+     +--+---------------+------------------------+---------+
+    vtune, band[1:0]   vb_core, core_en         ip, in / qp, qn
+                        |                        |
+    bias_en --> [bias_gen] - vb_buf -> [lo_buffer I] -> lo_ip, lo_in -> mixer
+                        |         +--> [lo_buffer Q] -> lo_qp, lo_qn -> mixer
+                        +- vb_det -> [amp_detector] <- all four LO outputs
+                                          | amp_ok
+    clk_ref, pd, rst_n -> [sasqlo_seq] <--+ -> bias_en, core_en, ready, timeout
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+   * - vtune
+     - analog in
+     - tuning voltage, 0.2 to 1.0 V
+   * - band0, band1
+     - digital in, static
+     - bank code, band0 the smaller step
+   * - lo_ip, lo_in, lo_qp, lo_qn
+     - analog out
+     - quadrature LO, I leading Q by 90 degrees, into a passive mixer of 100 fF an output
+   * - clk_ref
+     - digital in
+     - 32 MHz reference of the sequencer
+   * - pd
+     - digital in
+     - power-down, asynchronous, high holds every block off
+   * - rst_n
+     - digital in
+     - asynchronous reset, low clears the sequencer
+   * - ready
+     - digital out
+     - both LO phases have passed the detector, three reference edges after ``amp_ok``
+   * - timeout
+     - digital out
+     - no ``amp_ok`` within 28 reference cycles of ``bias_en`` (968.6 ns after a release at the
+       slowest clock phase), with the enables left on
+   * - wake_cycles[5:0]
+     - digital out
+     - reference cycles from the bias enable to ``ready``
+
+``bias_en``, ``core_en`` and ``amp_ok`` run between the sequencer and the analog blocks inside the
+macro.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Tuning voltage
+     - 0.2 to 1.0 V, from a 1 kohm source
+   * - Reference
+     - 32 MHz
+   * - Load
+     - 100 fF on each LO output (sg13_lv switches of the mixer)
+
+The sign-off corners are typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C, slow
+passives) and fast_hot (ff, 1.32 V, 85 C, fast passives). The crossings of these ranges that the
+corners do not reach are recorded in the crossings note.
+
+Results
+-------
+
+Every figure below comes from the CI run of commit 5998bf6 (``bash .ci/run`` in a clean clone). The analog rows simulate the whole macro with
+``qvco_core`` from its drawn and extracted layout and the other blocks from their schematics.
+"Extracted" in the source column means that, "model" means the Verilog-A model, and "gates"
+means the sequencer's routed netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Lower edge of the tuning span
+     - at most 2.40 GHz
+     - 2.216 GHz
+     - 2.212 GHz
+     - 2.230 GHz
+     - extracted
+   * - Upper edge of the tuning span
+     - at least 2.48 GHz
+     - 2.607 GHz
+     - 2.532 GHz
+     - 2.672 GHz
+     - extracted
+   * - LO swing, worst band and tuning
+     - at least 400 mV
+     - 567.4 mV
+     - 601.5 mV
+     - 517.2 mV
+     - extracted
+   * - Wake-up, release to settled LO with ready
+     - at most 1.0 us
+     - 0.3126 us
+     - 0.3127 us
+     - 0.3126 us
+     - extracted
+   * - I leading Q after wake-up
+     - 80 to 100 deg
+     - 89.95 deg
+     - 89.96 deg
+     - 89.95 deg
+     - extracted
+   * - Power-down current
+     - at most 2 uA
+     - not run (fast_hot row)
+     - not run (fast_hot row)
+     - 0.436 uA
+     - extracted
+   * - Bias start-up
+     - at most 100 ns
+     - 30.8 ns
+     - 50.5 ns
+     - 22.3 ns
+     - extracted
+   * - Model against transistors, worst frequency error
+     - at most 1%
+     - 0.46%
+     - 0.22%
+     - 0.68%
+     - model and extracted
+   * - Phase noise at 1 MHz, Leeson estimate from .noise
+     - at most -112 dBc/Hz (stretch)
+     - -111.9 dBc/Hz
+     - -113.3 dBc/Hz
+     - -110.8 dBc/Hz
+     - extracted, estimate
+
+The phase-noise figure is a Leeson estimate from the tank's loaded Q, the swing and the device
+noise of a .noise run at the balanced operating point, because ngspice has no periodic noise
+analysis. It meets the stretch aim only at slow_cold, and about 7 dB of it is the devices' own
+flicker corner, which probably overstates what reaches the carrier.
+
+At typical alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - Quadrature phase error, worst of 20 mismatch samples
+     - at most 3 deg
+     - 0.64 deg
+     - extracted
+   * - Active current
+     - at most 12 mA
+     - 11.10 mA
+     - extracted
+   * - Nominal frequency, band code 2, vtune 0.6 V
+     - 2.40 to 2.48 GHz
+     - 2.416 GHz
+     - extracted
+   * - Sequencer bench failures, reset unknowns
+     - 0, 0
+     - 0 of 278 checks failed, 0 unknown outputs
+     - RTL and gates
+   * - Sequencer setup and hold slack, slow and fast with 5% derate
+     - at least 0 ns
+     - setup 29.54 ns, hold 0.126 ns
+     - gates
+   * - Routing violations of the sequencer
+     - 0
+     - 0
+     - gates
+
+Current
+-------
+
+At typical with both cores running (``quad``), the macro draws 11.10 mA from vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+   * - Two cores, running (2.59 mA each at zero swing)
+     - 5.53 mA
+   * - Two LO buffers, about 2.55 mA each (mean of the ``bias_currents`` samples)
+     - 5.09 mA
+   * - Bias generator, detector and the rest
+     - 0.48 mA
+
+In power-down the macro draws 0.436 uA at fast_hot.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+   * - ``qvco_core`` as drawn
+     - 25938 um2 (109 x 238 um)
+   * - ``sasqlo_seq`` after the OpenROAD flow
+     - 1669 um2 of cells in a 4768 um2 core (105.8 x 105.8 um die)
+   * - Whole macro, estimate
+     - about 0.18 mm2
+
+The whole-macro figure is an estimate, not a drawing. It adds to the two drawn parts two tank
+inductors of 4.0 nH differential taken as 250 x 250 um each, the four 60 x 60 um decoupling
+capacitors, and about 5000 um2 for the bias generator, buffers and detector.
+
+Curves
+------
+
+.. image:: datasheet_tuning.png
+
+Frequency and tuning gain against ``vtune`` for each band. The lines are the Verilog-A model with
+each corner's fit, and the dots are the transistor macro at the band edges (``tune``).
+
+.. image:: datasheet_wakeup.png
+
+Wake-up at typical: the I buffer swing, with ``pd``, ``core_en`` and ``ready``.
+
+.. image:: datasheet_phase_error.png
+
+Quadrature phase error over the 20 mismatch samples at typical.
+
+.. image:: qvco_core_layout.png
+
+The drawn ``qvco_core``. The I and Q cores are mirror images about the horizontal axis. The switch
+and coupling pairs are interdigitated in rows across each core's axis, with end dummies, and the
+four coupling feeds cross the axis on shielded lines of one length.
+
+The curves were generated by ``doc/plots.py`` from the sign-off run named above, and the layout
+plot by ``layout/png.py``.

@@ -27,15 +27,17 @@ amplitude detector sees both phases, in well under 1 us.
 
 ## Results
 
-Every bench of the macro runs `qvco_core` from its drawn layout (`layout/qvco_core.tcl`), extracted
-for capacitance by Magic and with the fingers of each transistor merged back into one device
-(`layout/merge_fingers.py`). The other blocks are simulated from their schematics, with the kit's
-junction areas and estimated wire loads. No figure below comes from a model.
+Every transistor bench of the macro runs `qvco_core` from its drawn layout
+(`layout/qvco_core.tcl`), extracted for capacitance by Magic and with the fingers of each transistor
+merged back into one device (`layout/merge_fingers.py`). The other blocks are simulated from their
+schematics, with the kit's junction areas and estimated wire loads. The Verilog-A model
+(`model/sasqlo_model.va`) is fitted at each corner by the `model` bench, and only the model rows and
+the logic bench use it. The datasheet (`doc/datasheet.rst`) carries the same figures at each corner.
 
 The drawn core has its switch and coupling pairs interdigitated in common-centroid rows with end
 dummies, its four coupling feeds on equal shielded lines, and each core's tails and tail dividers
 between its halves. Its figures come from `signoff run signoff/qvco_core.toml` in the CI run of
-commit 9e42d83 (SIGNOFF PASS), and the tank capacitances from `tools/tank_caps.py` on the extraction
+commit 5998bf6 (SIGNOFF PASS), and the tank capacitances from `tools/tank_caps.py` on the extraction
 that the benches simulate:
 
 | Figure | Value |
@@ -47,9 +49,9 @@ that the benches simulate:
 | core_quadrature (I tank leading Q, extracted core alone) | 89.953 to 89.961 deg over the three corners |
 | Planted faults | the open switch gate jumper (lvs) and the swapped Q coupling (core_quadrature) are both caught |
 
-Figures of the whole macro with the extracted core, from the same CI run of commit 9e42d83
-(`bash .ci/run` in a clean clone with an empty HOME). "Worst" is over the corners or samples that
-the row covers.
+Figures of the whole macro, from the same CI run of commit 5998bf6 (`bash .ci/run` in a clean clone
+with an empty HOME). "Worst" is over the corners or samples that the row covers. The source is the
+extracted core unless the row says otherwise.
 
 | Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
@@ -63,6 +65,12 @@ the row covers.
 | function | 80 to 100 deg | 89.95 deg | 89.95 to 89.96 | `wake`, all corners |
 | function_typical | 2.40 to 2.48 GHz | 2.416 GHz | | `wake`, typical |
 | bias_startup | at most 100 ns | 50.5 ns (slow_cold) | 22.3 to 50.5 | `bias`, all corners |
+| model_frequency (model against extracted macro) | at most 1% | 0.68% (fast_hot) | 0.22 to 0.68 | `model`, all corners |
+| sequencer_bench (RTL around the model) | 0 failed checks | 0 | | `logic` |
+| sequencer_reset (RTL and routed netlist) | 0 unknown outputs | 0 | | `logic` |
+| flow_routed (routed sequencer) | 0 violations | 0 | | `flow` |
+| flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | 29.54 and 0.126 ns | | `flow` |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.8 dBc/Hz (fast_hot), not met | -113.3 to -110.8 | `pn`, all corners |
 | rotation_q_inverted, _early, _late | 80 to 100 deg | 89.96 deg | 89.96 to 90.00 | `rotation`, all corners |
 | wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.968 mV (fast_hot) | 0.968 to 1.005 | `seed`, all corners |
 | detector_assert_mismatch | at least 0 mV | 110 mV | 110 to 169 over 20 samples | `detector_margin`, typical |
@@ -76,20 +84,20 @@ the row covers.
 | rotation_seed_floor_q_late | at least 0.5 mV | 0.45 mV at slow_cold, not met | 0.45 to 4.33 | `rotation`, all corners |
 | other single-tank seed floors of `rotation` | at least 0.5 mV | 0.545 mV (I, early, fast_hot) | 0.545 to 3.35 | `rotation`, all corners |
 
-That run ended SIGNOFF FAIL for `sasqlo`, because the two single-tank floors above had been met
-before and were not yet on `signoff/pending`, and four rows on that list had come to be met. The CI
-run of 4a97f23, with the list mended, gave the same figures and ended SIGNOFF OPEN: every failure is
-on the list. In both runs the planted swap of the Q coupling was caught by the rotation rows. The
-model, logic bench, flow and phase-noise rows are not built. The benches summed to 129.4 and 114.1
-CPU-minutes (`tools/bench_times.py`), and the runs took 24.5 and 23.4 minutes on 8 cores.
+That run ended SIGNOFF OPEN for `sasqlo`: the two single-tank seed floors above are its only
+failures, and both are on `signoff/pending`. Every planted fault was caught: the swapped Q coupling
+by the rotation rows, the swapped band pins inside `qvco_core` by model_frequency, and the early
+`core_en` by sequencer_bench. The benches summed to 111.6 CPU-minutes (`tools/bench_times.py` in
+the CI log), and the run took 24.6 minutes on 8 cores.
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
 | Phase error per percent of extra capacitance on the I tank | the lead moves by 0.415 deg per percent | `make skew`, typical, extracted core, sources of 4bbb481 |
-| Core current a core, zero swing and running | 2.59 and 2.77 mA | `quad`, typical, CI run of 9e42d83 |
-| Band overlap, adjacent bands | at least 1.13% at slow_cold, 4.55% at typical, 7.16% at fast_hot | `tune`, CI run of 9e42d83 |
+| Core current a core, zero swing and running | 2.59 and 2.77 mA | `quad`, typical, CI run of 5998bf6 |
+| Band overlap, adjacent bands | at least 1.13% at slow_cold, 4.55% at typical, 7.16% at fast_hot | `tune`, CI run of 5998bf6 |
+| Sequencer area | 1669 um2 of cells in a 4768 um2 core | `flow`, CI run of 5998bf6 |
 | Crossings | every locked row met, swing 408.4 mV at fast MOS with slow passives | `make crossings` benches on the extracted core of 4bbb481 (Crossings note) |
 
 The nominal setting, band code 2 at vtune 0.6 V, runs at 2.42 GHz at typical. The fixed
@@ -117,12 +125,17 @@ Required tools, all on the machine:
 | Icarus Verilog | The sequencer in d_cosim |
 | IHP SG13G2 kit under `$PDK_ROOT` | Models, cap_cmim, rppd, device generators, DRC and LVS decks, sg13g2_stdcell netlists |
 | Magic, netgen and KLayout (with `$PYTHON_EXE` holding its Python module) | Drawing, extraction, LVS and DRC of `qvco_core` |
+| OpenVAF | Compiling the Verilog-A model into `build/sasqlo_model.osdi` |
+| The OpenROAD flow scripts at `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA | The sequencer's flow and its timing at the slow and fast corners |
 | Python 3 with numpy and pytest | The waveform meter and its tests (`requirements.txt`) |
 
 Circuits are hand-written SPICE subcircuits. The specification allows xschem or SPICE, and no xschem
 schematic is used. `make layout` draws `qvco_core` into `build/layout/qvco_core.gds` and extracts it
 into `build/layout/qvco_core.pex.spice`, neither of which is committed, and `make layout_png` redraws
-`doc/qvco_core_layout.png` from the GDS.
+`doc/qvco_core_layout.png` from the GDS. `make model` compiles the Verilog-A model and `make flow`
+runs the sequencer through the OpenROAD flow into `build/flow`; `make all` does both. After a sign-off
+run, `make datasheet_plots` redraws the datasheet's curves from it, with matplotlib from
+`requirements-doc.txt`.
 
 ## Files
 
@@ -133,9 +146,11 @@ into `build/layout/qvco_core.pex.spice`, neither of which is committed, and `mak
 | `benches/` | ngspice testbenches, the mixer load and the d_cosim wrapper of the sequencer |
 | `sasqlo_meas/` | Frequency, phase, amplitude and settling meter, and the figures of each bench |
 | `layout/` | The Magic Tcl script that draws `qvco_core`, the EXTBlock marker, the extraction and its finger merge, and the layout plot |
+| `model/` | The Verilog-A model of the macro |
+| `flow/` | The OpenROAD flow script, its configuration and the sequencer's SDC |
 | `signoff/` | The sign-off configurations (`sasqlo` of kind models, `qvco_core` of kind analog), the locked limits and the list of open items |
 | `crossings/` | The configuration for `make crossings`, which adds the crossing corners |
 | `faults/` | Planted faults, each a patch applied to a copy by sign-off |
 | `tools/` | Bench time sum for the CI log, and the tank-node capacitance of the extraction |
-| `doc/` | Design review, design failures, crossings and the layout plot |
+| `doc/` | Datasheet with its curves and their generator (`doc/plots.py`), design review, design failures, crossings and the layout plot |
 | `tests/` | pytest cases of the meter and tools, with their inputs in `tests/cases/` |
