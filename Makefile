@@ -96,7 +96,7 @@ wake: all setup
 
 # BLOCK BENCHES AND SWEEPS
 blocks: all
-	for bench in core buffer detector seq_check; do signoff sim signoff/sasqlo.toml $$bench --corner typical || exit 1; done
+	for bench in core buffer mixer_gate detector seq_check; do signoff sim signoff/sasqlo.toml $$bench --corner typical || exit 1; done
 
 # Extra capacitance of 1% on the I tank, either sign. Half the change of the lead between the two
 # is the phase error per percent of tank skew, free of the systematic error.
@@ -110,7 +110,7 @@ skew: all setup
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges that
 # the three sign-off corners do not reach. Misses are recorded, so a failed run does not stop the rest.
 CROSSINGS := slow_cold_high,slow_hot_low,fast_hot_low,slow_fast_passives,fast_slow_passives
-CROSSING_BENCHES := core buffer detector detector_margin bias bias_currents pd tune
+CROSSING_BENCHES := core buffer detector detector_margin bias bias_currents pd tune stress
 
 crossings: all setup
 	mkdir -p $(BUILD)

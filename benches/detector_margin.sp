@@ -3,7 +3,7 @@ Amplitude detector margins with the cores off and at the lowest tank swing
 
 * The lowest tank swing is the smallest seen at any corner, band and tuning,
 * in volts peak differential.
-.param freq=2.44g tank_res=325 low_swing=0.42
+.param freq=2.44g tank_res=325 low_swing=0.32
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -34,7 +34,7 @@ Cw_qp lo_qp 0 12f
 Cw_qn lo_qn 0 12f
 Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
 Rmid mid mid_src 1k
-Vmid mid_src 0 {vdd/2}
+Vmid mid_src 0 0.3
 
 * DETECTOR
 Xdet lo_ip lo_in lo_qp lo_qn vb_det amp_ok vdd 0 amp_detector

@@ -21,6 +21,9 @@ XMsense_p sense bias_en_b vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ; weak pull-up
 XMsense_n sense vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; overpowers the pull-up
 XMsense_off sense bias_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; switch
 XMkick vbp sense vbn vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; small kick
+* The falling edge of bias_en_b couples into sense through the long pull-up's gate and drove it
+* to -0.33 V at 1.32 V, past the kit's 1.6 V across the pull-up and the kick device.
+XCsense sense vss cap_cmim w=3u l=3u ; 13.5 fF against that coupling
 
 
 
@@ -47,7 +50,7 @@ XMcore_diode vb_core vb_core vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; core tails 
 * times the reference current for matching. At the reference current alone a
 * 0.6 um diode spread the buffer current by 8% (one sigma) over mismatch samples.
 XMp_buf vb_buf vpr vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36 ; 6:1 with XMpr
-XMbuf_diode vb_buf vb_buf vss vss sg13_lv_nmos w=2.9u l=0.13u ng=1 ; tail length, 1:9.5
+XMbuf_diode vb_buf vb_buf vss vss sg13_lv_nmos w=2.9u l=0.13u ng=1 ; tail length, 1:9.1
 XMp_det vb_det vpr vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; 1:1 with XMpr
 XMdet_diode vb_det vb_det vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; tail length
 

@@ -8,6 +8,9 @@ Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd vss qvco_core
 Xind_i ip in vdd tank_inductor
 Xind_q qp qn vdd tank_inductor
 
+* AMPLITUDE CLAMP
+Xclamp ip in qp qn core_en vb_det vdd vss amplitude_clamp
+
 * LO BUFFERS
 Xbuf_i ip in lo_ip lo_in vb_buf vdd vss lo_buffer
 Xbuf_q qp qn lo_qp lo_qn vb_buf vdd vss lo_buffer

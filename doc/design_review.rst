@@ -162,3 +162,84 @@ figures are those of ``signoff/sasqlo.toml``.
        core, fixed capacitors of 29.5 um, sources of 4bbb481). The mirrored core before it gave
        0.093 (design failures, skew sensitivity of the interdigitated core)
 
+
+Third round
+-----------
+
+Once every row stood with ``qvco_core`` drawn and extracted, the macro as built was reviewed again by
+reading, with runs on a copy of the design to check each claim. Its findings keep the numbers of
+that round's record (18 to 25). The list above numbers the second round one higher, so its 18 is
+a different case. Findings 18, 21 and 23 are mended here. The others change the tuning, the phase-noise
+estimate, the power-down figure and the drawn blocks, and stand as open items of the pending list.
+A clamp on the tank nodes was added to the architecture for finding 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Each tank node peaks at vdd plus half the differential swing, 1.641 V at fast_hot and
+       1.686 V at ff, 1.32 V, -40 C, past the 1.6 V that the sg13_lv cards allow on every terminal
+       pair. The switch pair, the coupling pair, the buffer input pair and the off band0 switch
+       all pass it.
+     - serious
+     - ``amplitude_clamp`` holds every tank node below 1.6 V with a pmos clamp to vdd whose
+       threshold sits a fixed 0.16 V above vdd (design failures, tank nodes past the kit's rating).
+       The buffer inputs are AC-coupled with their own gate bias, and the bank inverters take
+       their high level from ``vb``, so the off bank nodes sit at the core bias. The falling edge
+       of ``bias_en_b`` drove the start-up sense node of ``bias_gen`` 0.33 V below ground at
+       1.32 V, which the same bench found, and a 13.5 fF capacitor now holds it.
+     - ``stress`` (rows terminal_volts at every corner, terminal_volts_cold_high at 1.32 V and
+       -40 C, terminal_excess for the kit's own printout); STRESS_FIGURES
+   * - 19
+     - With ``pd`` high and ``clk_ref`` running the routed sequencer draws about 20 uA, which
+       ``pd`` leaves out.
+     - serious
+     - Not built yet: the clock gate and the gate-level sequencer in ``pd``.
+     - open (pending: powerdown_with_clock)
+   * - 20
+     - The varactors sit on the tank at vdd, so the frequency follows vdd - vtune (supply pushing
+       -155 MHz/V at the nominal setting, tuning gain 9.4 to 1).
+     - serious
+     - Not built yet: AC-coupled varactors on ground-referenced bias lines.
+     - open (pending: supply_pushing, tuning_gain_spread)
+   * - 21
+     - The bench mixer held its switches at vdd/2 while the LO common mode sat near vdd - 0.44 V,
+       so the switches never conducted and presented 99 fF instead of a switching mixer's load.
+     - serious
+     - MIXER_FIX
+     - MIXER_COVER
+   * - 22
+     - ``ready`` is counted in reference cycles, so a late ``amp_ok`` does not show until it loses
+       a whole cycle.
+     - minor
+     - Not built yet: ``wake`` printing the ``core_en`` to ``amp_ok`` time.
+     - open (pending: amp_ok_delay)
+   * - 23
+     - The active current is given at typical only (11.10 mA) and reaches 13.2 mA at ff, 1.32 V,
+       -40 C.
+     - minor
+     - The datasheet gives the largest current over the range beside the typical row.
+     - CURRENT_COVER
+   * - 24
+     - The phase-noise estimate rests on one tank's Q, the devices' own flicker corner and a
+       balanced operating point, and says nothing of the switched-bias tail.
+     - minor
+     - Not built yet: the narrowband-FM terms of finding 25 beside the Leeson part.
+     - open (pending: phase_noise_fm_terms); row phase_noise (stretch) as it stands
+   * - 25
+     - Tail-current noise is common mode at the balanced point, so the Leeson part cannot see it,
+       yet it moves the frequency (about -106 dBc/Hz at 1 MHz from the core bias line).
+     - serious
+     - Not built yet: the FM terms and a quieter core bias line.
+     - open (pending: phase_noise_fm_terms)
+
+On the ruling on the two single-tank seed floors, ``rotation_seed_floor_i_inverted`` and
+``rotation_seed_floor_q_late`` carry ``out_of_reach`` with the three recorded attempts (design
+failures, envelope dips with skewed seeds) and stay on the pending list, printed with their
+figures. The RMS rows hold finding 11 of the second round (12 above).

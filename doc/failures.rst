@@ -190,6 +190,43 @@ Skew sensitivity of the interdigitated core
    coupling between the I and Q tanks caused that was not tested. The figure is inside the plan's aim
    of 1 degree per percent and was kept.
 
+Tank nodes past the kit's rating
+   The tank centre taps sit at vdd, so a tank node peaks at vdd plus half the differential swing.
+   With the cores free to swing, band code 0 at ``vtune`` 1.0 V peaked at 1.853 V at ff, 1.32 V and
+   -40 C (1.012 V differential) and at 1.692 V even at typical process, 1.2 V and -40 C, against the
+   1.6 V that the sg13_lv cards allow between any two terminals (short growth runs of the whole
+   macro on the extracted core, outside CI, on the sources of 34e9056 with the bank inverters
+   already on ``vb``). Three ways of holding the amplitude were run on the same
+   growth deck (``core_en`` at 20 ns, 100 ns record):
+
+   * An amplitude loop on the footer gates, with followers on the four tank nodes into a held peak,
+     a replica at vdd and an error pair whose one side was mirrored into a footer replica diode.
+     It held 0.553 V at ff, 1.32 V, -40 C, but at slow_cold the pair's inputs sat below 0.5 V, the
+     pair starved, the footers reached only 0.35 to 0.46 V and the seed died.
+   * The same loop with the footer gates pulled up to ``core_en`` through rppd and pulled down by the
+     pair's peak side, so that a starved pair leaves the cores fully on. With a 2 to 8 kohm pull-up
+     and a 0.3 to 1.2 mA pair it either held too little (0.90 V at ff, 1.32 V, -40 C) or rang,
+     with the envelope still swinging by 20% at 100 ns. The best damped version (1 kohm, 1.2 mA)
+     settled at 0.478 V but overshot to 1.66 V on the tank during start-up, because the oscillation
+     grows from the seed to 0.55 V in about 2 ns, faster than the footers can be turned back.
+   * A clamp on each tank node (``amplitude_clamp``): a pmos from the node to vdd whose gate sits
+     below vdd by the gate voltage of a replica at its threshold current, less a shift of 0.16 V
+     across rppd. It acts within the cycle, so there is no loop and no overshoot. 16 um clamps held
+     1.70 V, 32 um 1.64 V and 128 um 1.62 V, while 64 um held 1.568 V (the wider device puts more
+     gate charge on the common gate, and a larger gate capacitor did not recover it). A 0.13 V shift
+     at 64 um let the clamps load the tank at rest and the weakest setting at fast_hot failed to
+     start.
+
+   The clamp at 64 um with the 0.16 V shift and a 1.35 pF gate capacitor holds the largest tank peak
+   at 1.568 to 1.569 V at 1.32 V and -40 C in every process, and 1.540 V at fast_hot, with no start-up
+   overshoot. Its threshold follows vdd, so the amplitude is also held at 1.2 V, where there is room:
+   0.48 V at band code 0 and 0.34 V at band code 3 with ``vtune`` 0.2 V at typical, against 0.81 and
+   0.51 V without it. The buffer gain makes up the swing. A threshold that stays at about 1.55 V as
+   vdd falls would need a current that falls with vdd, and the ways of making one here (a resistor
+   from vdd into a diode) put that diode's spread, some 50 mV, on the threshold at 1.32 V, where the
+   margin is 31 mV. A regulated supply for the centre taps would keep the amplitude at every supply
+   and was not built.
+
 Bias generator
 --------------
 

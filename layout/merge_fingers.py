@@ -32,10 +32,21 @@ def ports_of(schematic, cell):
     raise NetlistError(f"{schematic}: no .subckt {cell}")
 
 
+def joined_lines(path):
+    """Lines with their continuations joined, each with the number of its first line."""
+    lines = []
+    for number_, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1][1] += " " + line[1:]
+        else:
+            lines.append([number_, line])
+    return lines
+
+
 def read(path):
     """Header ports, transistor fingers, and every other element line, from a flat Magic netlist."""
     ports, fingers, others = None, [], []
-    for number_, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number_, line in joined_lines(path):
         fields = line.split()
         if not fields or fields[0].startswith("*") or fields[0].lower() == ".ends":
             continue
@@ -124,8 +135,10 @@ def main(extracted, schematic, out, cell="qvco_core"):
     try:
         ports, fingers, others = read(extracted)
         wanted = ports_of(schematic, cell)
-        if sorted(ports) != sorted(wanted):
-            raise NetlistError(f"{extracted}: ports {' '.join(ports)} are not those of {cell} ({' '.join(wanted)})")
+        # Labels on inner nets come out as ports too, and stay inner nets under their own names.
+        missing = [port for port in wanted if port not in ports]
+        if missing:
+            raise NetlistError(f"{extracted}: no port {' '.join(missing)} of {cell} ({' '.join(wanted)})")
         devices = merge(fingers)
         write(out, cell, wanted, devices, others)
     except (OSError, NetlistError) as error:

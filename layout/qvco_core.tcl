@@ -225,9 +225,10 @@ proc half {} {
 
 # BAND INVERTER
 # Drains face outward, so the side's flip keeps the wiring the same on both sides.
+# The p device takes its source from vb and keeps its well on vdd.
 proc inverter {lane band} {
     global u_inv_n u_inv_p inv_w d_inv d_bus
-    foreach type {nmos pmos} uc [list $u_inv_n $u_inv_p] rail {vss vdd} {
+    foreach type {nmos pmos} uc [list $u_inv_n $u_inv_p] rail {vss vb} well {vss vdd} {
         place "inv $type" $uc $d_inv sg13g2::sg13_lv_$type w $inv_w l 0.13 nf 1 guard 1 \
             viagate 0 viasrc 0 viadrn 0 gtc 0 gbc 0 full_metal 0
         set ud [expr {$uc + 0.255}]; set us [expr {$uc - 0.255}]
@@ -244,8 +245,17 @@ proc inverter {lane band} {
         vw m2 [expr {$uc + 0.9}] [expr {$d_inv + 1.15}] $d_bus($band) 0.3
         v via2 [expr {$uc + 0.9}] $d_bus($band) 0.3 0.5
         r m1 [expr {$uc - 0.845}] [expr {$d_inv + 0.5}] [expr {$uc - 0.685}] [expr {$d_inv + 2.1}]
-        r m1 [expr {$uc - 0.845}] [expr {$d_inv + 1.8}] [expr {$uc - 0.125}] [expr {$d_inv + 2.1}]
-        v via1 $us [expr {$d_inv + 1.95}] 0.26 0.3
+        if {$well eq $rail} {
+            r m1 [expr {$uc - 0.845}] [expr {$d_inv + 1.8}] [expr {$uc - 0.125}] [expr {$d_inv + 2.1}]
+            v via1 $us [expr {$d_inv + 1.95}] 0.26 0.3
+        } else {
+            # well tie on its own line beside the source line
+            set uw [expr {$uc - 0.765}]
+            r m1 [expr {$uw - 0.15}] [expr {$d_inv + 1.8}] [expr {$uw + 0.15}] [expr {$d_inv + 2.1}]
+            v via1 $uw [expr {$d_inv + 1.95}] 0.26 0.3
+            vw m2 $uw [expr {$d_inv + 1.8}] $d_bus($well) 0.26
+            v via2 $uw $d_bus($well) 0.26 0.5
+        }
     }
 }
 
@@ -497,6 +507,29 @@ foreach net $buses {
     box -$u_bus($net) 0 -$u_bus($net) 0
     label $net c metal4
     port make
+}
+
+# PROBE LABELS
+# Inner nets take their schematic path inside qvco_core as their name, so that a
+# bench probes the same node on the schematic and on the extraction.
+foreach sy {-1 1} core {I Q} {
+    foreach {net u d} [list \
+            sp$core 0 $d_cp \
+            sn$core 0 [expr {$d_cp + 1.5}] \
+            tail$core 0 [expr {$d_cp - 1.5}] \
+            xcore$core.foot 0 [expr {$d_foot - $foot_w/4.}] \
+            xcore$core.gate_p -3 $lane_gate \
+            xcore$core.gate_n 3 $lane_gate \
+            xtune$core.sw0_p -10 $lane_sw0 \
+            xtune$core.sw0_n 10 $lane_sw0 \
+            xtune$core.sw1_p -10 $lane_sw1 \
+            xtune$core.sw1_n 10 $lane_sw1 \
+            xtune$core.band0_b -10 $lane_b0 \
+            xtune$core.band1_b 10 $lane_b1] {
+        set y [g [expr {$sy*$d}]]
+        box $u $y $u $y
+        label $net c metal3
+    }
 }
 
 select clear

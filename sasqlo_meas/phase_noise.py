@@ -210,6 +210,7 @@ Xind_i ip in vdd {inductor}
 Xind_q qp qn vdd {inductor}
 Xbuf_i ip in lo_ip lo_in vb_buf vdd 0 lo_buffer
 Xbuf_q qp qn lo_qp lo_qn vb_buf vdd 0 lo_buffer
+Xclamp ip in qp qn core_en vb_det vdd 0 amplitude_clamp
 Cw_ip ip 0 {loads['ip']}
 Cw_in in 0 {loads['in']}
 Cw_qp qp 0 {loads['qp']}

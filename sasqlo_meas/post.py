@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,69 @@ SETTLE_TOLERANCE = 0.1
 GROWN_MV = 10.0
 ARRIVED_MV = 0.2
 ROTATION_ENABLE = 20e-9
+STRESS_SPAN = 5e-9
+STRESS_GAP = 10e-9
+STRESS_SETTLED = 0.005  # relative change of the tank amplitude over STRESS_GAP
+STRESS_RUNNING_V = 0.2
+
+# DEVICES UNDER STRESS
+# Drain, gate, source and bulk nets of each device, named as on the schematic. Node 0 is vss.
+STRESS_DEVICES = {
+    "xdut.xcore.xcorei.xmsw_p": ("xdut.ip", "xdut.in", "xdut.xcore.spi", "0"),
+    "xdut.xcore.xcorei.xmsw_n": ("xdut.in", "xdut.ip", "xdut.xcore.sni", "0"),
+    "xdut.xcore.xcorei.xmtail_p": ("xdut.xcore.taili", "xdut.xcore.xcorei.gate_p", "xdut.xcore.xcorei.foot", "0"),
+    "xdut.xcore.xcorei.xmtail_n": ("xdut.xcore.taili", "xdut.xcore.xcorei.gate_n", "xdut.xcore.xcorei.foot", "0"),
+    "xdut.xcore.xcorei.xmfoot": ("xdut.xcore.xcorei.foot", "core_en", "0", "0"),
+    "xdut.xcore.xcouplei.xmcp_p": ("xdut.xcore.spi", "xdut.qp", "xdut.xcore.taili", "0"),
+    "xdut.xcore.xcouplei.xmcp_n": ("xdut.xcore.sni", "xdut.qn", "xdut.xcore.taili", "0"),
+
+    "xdut.xcore.xcoreq.xmsw_p": ("xdut.qp", "xdut.qn", "xdut.xcore.spq", "0"),
+    "xdut.xcore.xcoreq.xmsw_n": ("xdut.qn", "xdut.qp", "xdut.xcore.snq", "0"),
+    "xdut.xcore.xcoreq.xmtail_p": ("xdut.xcore.tailq", "xdut.xcore.xcoreq.gate_p", "xdut.xcore.xcoreq.foot", "0"),
+    "xdut.xcore.xcoreq.xmtail_n": ("xdut.xcore.tailq", "xdut.xcore.xcoreq.gate_n", "xdut.xcore.xcoreq.foot", "0"),
+    "xdut.xcore.xcoreq.xmfoot": ("xdut.xcore.xcoreq.foot", "core_en", "0", "0"),
+    "xdut.xcore.xcoupleq.xmcp_p": ("xdut.xcore.spq", "xdut.in", "xdut.xcore.tailq", "0"),
+    "xdut.xcore.xcoupleq.xmcp_n": ("xdut.xcore.snq", "xdut.ip", "xdut.xcore.tailq", "0"),
+
+    "xdut.xcore.xtunei.xmvar_p": ("vtune", "xdut.ip", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmvar_n": ("vtune", "xdut.in", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmb0": ("xdut.xcore.xtunei.sw0_p", "band0", "xdut.xcore.xtunei.sw0_n", "0"),
+    "xdut.xcore.xtunei.xmb1": ("xdut.xcore.xtunei.sw1_p", "band1", "xdut.xcore.xtunei.sw1_n", "0"),
+    "xdut.xcore.xtunei.xminv0_p": ("xdut.xcore.xtunei.band0_b", "band0", "xdut.vb_core", "vdd"),
+    "xdut.xcore.xtunei.xminv0_n": ("xdut.xcore.xtunei.band0_b", "band0", "0", "0"),
+    "xdut.xcore.xtunei.xminv1_p": ("xdut.xcore.xtunei.band1_b", "band1", "xdut.vb_core", "vdd"),
+    "xdut.xcore.xtunei.xminv1_n": ("xdut.xcore.xtunei.band1_b", "band1", "0", "0"),
+
+    "xdut.xcore.xtuneq.xmvar_p": ("vtune", "xdut.qp", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmvar_n": ("vtune", "xdut.qn", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmb0": ("xdut.xcore.xtuneq.sw0_p", "band0", "xdut.xcore.xtuneq.sw0_n", "0"),
+    "xdut.xcore.xtuneq.xmb1": ("xdut.xcore.xtuneq.sw1_p", "band1", "xdut.xcore.xtuneq.sw1_n", "0"),
+    "xdut.xcore.xtuneq.xminv0_p": ("xdut.xcore.xtuneq.band0_b", "band0", "xdut.vb_core", "vdd"),
+    "xdut.xcore.xtuneq.xminv0_n": ("xdut.xcore.xtuneq.band0_b", "band0", "0", "0"),
+    "xdut.xcore.xtuneq.xminv1_p": ("xdut.xcore.xtuneq.band1_b", "band1", "xdut.vb_core", "vdd"),
+    "xdut.xcore.xtuneq.xminv1_n": ("xdut.xcore.xtuneq.band1_b", "band1", "0", "0"),
+
+    "xdut.xbuf_i.xmin_p": ("lo_in", "xdut.xbuf_i.gate_p", "xdut.xbuf_i.common", "0"),
+    "xdut.xbuf_i.xmin_n": ("lo_ip", "xdut.xbuf_i.gate_n", "xdut.xbuf_i.common", "0"),
+    "xdut.xbuf_i.xmtail": ("xdut.xbuf_i.common", "xdut.vb_buf", "0", "0"),
+    "xdut.xbuf_q.xmin_p": ("lo_qn", "xdut.xbuf_q.gate_p", "xdut.xbuf_q.common", "0"),
+    "xdut.xbuf_q.xmin_n": ("lo_qp", "xdut.xbuf_q.gate_n", "xdut.xbuf_q.common", "0"),
+    "xdut.xbuf_q.xmtail": ("xdut.xbuf_q.common", "xdut.vb_buf", "0", "0"),
+
+    "xdut.xclamp.xmclamp_ip": ("vdd", "xdut.xclamp.gate", "xdut.ip", "vdd"),
+    "xdut.xclamp.xmclamp_in": ("vdd", "xdut.xclamp.gate", "xdut.in", "vdd"),
+    "xdut.xclamp.xmclamp_qp": ("vdd", "xdut.xclamp.gate", "xdut.qp", "vdd"),
+    "xdut.xclamp.xmclamp_qn": ("vdd", "xdut.xclamp.gate", "xdut.qn", "vdd"),
+}
+
+# Terminal pairs as the kit rates them, by position in the drain, gate, source, bulk order
+TERMINAL_PAIRS = {"vgs": (1, 2), "vgd": (1, 0), "vgb": (1, 3), "vds": (0, 2), "vdb": (0, 3), "vsb": (2, 3)}
+
+# NGSPICE LOG
+TRANSIENT_START = "Operating point simulation skipped by 'uic'"
+TRANSIENT_ROWS = re.compile(r"^No\. of Data Rows : (\d+)")
+TRANSIENT_ABORTED = re.compile(r"simulation\(s\) aborted|Timestep too small", re.IGNORECASE)
+KIT_EXCESS = re.compile(r"PSP103VA: \w+=\S+ has exceeded \w+_max=")
 
 
 def emit(name, value):
@@ -227,7 +291,95 @@ def mean_over(time, values):
     return np.trapezoid(values, time) / (time[-1] - time[0])
 
 
-BENCHES = {"tune": tune, "quad": quad, "rotation": rotation, "wake": wake}
+def stress():
+    folder = run_folder()
+    wave = read_waveforms(folder / "stress_run.dat")
+    excess, rows = kit_excess_lines(folder / "run.log")
+    time = wave["time"]
+    if rows != len(time):
+        raise MeasurementError(f"the log reports {rows} data rows and the record holds {len(time)}")
+    for name in ("i", "q"):
+        steady_amplitude(time, np.subtract(*pair(wave, f"xdut.{name}p", f"xdut.{name}n")), name)
+
+    volts, device, terminals, at = largest_terminal_volts(wave, STRESS_DEVICES)
+    emit("largest_volts", volts)
+    print(f"largest on {device}, {terminals}, at {at * 1e9:.3f} ns")
+    print(f"kit_excess_lines = {excess}")
+
+
+def net_voltage(wave, net):
+    if net == "0":
+        return np.zeros_like(wave["time"])
+    try:
+        return wave[f"v({net})"]
+    except KeyError:
+        raise MeasurementError(f"the record holds no v({net})") from None
+
+
+def largest_terminal_volts(wave, devices):
+    """Largest |v(a) - v(b)| over time and over every rated terminal pair of every device.
+
+    Gives the voltage, the device, the pair and the time."""
+    largest = None
+    for device, nets in devices.items():
+        voltages = [net_voltage(wave, net) for net in nets]
+        for name, (first, second) in TERMINAL_PAIRS.items():
+            difference = np.abs(voltages[first] - voltages[second])
+            index = int(np.argmax(difference))
+            if largest is None or difference[index] > largest[0]:
+                largest = (float(difference[index]), device, name, float(wave["time"][index]))
+    if largest is None:
+        raise MeasurementError("no device to measure")
+    return largest
+
+
+def steady_amplitude(time, tank, name):
+    """Tank amplitude over the last STRESS_SPAN, which must be running and must have settled.
+
+    The amplitude over the span that ends STRESS_GAP earlier must be within STRESS_SETTLED of it."""
+    end = time[-1]
+    if end - time[0] < STRESS_GAP + STRESS_SPAN:
+        raise MeasurementError(f"the record spans {(end - time[0]) * 1e9:.3g} ns")
+    last = time >= end - STRESS_SPAN
+    earlier = (time >= end - STRESS_GAP - STRESS_SPAN) & (time <= end - STRESS_GAP)
+    final = 0.5 * np.ptp(tank[last])
+    before = 0.5 * np.ptp(tank[earlier])
+    if final < STRESS_RUNNING_V:
+        raise MeasurementError(f"tank {name} ends at {final * 1e3:.4g} mV, so the core is not running")
+    if abs(final - before) > STRESS_SETTLED * final:
+        raise MeasurementError(
+            f"tank {name} moves from {before * 1e3:.4g} to {final * 1e3:.4g} mV in the last "
+            f"{STRESS_GAP * 1e9:.3g} ns, so the record ends before steady state")
+    return final
+
+
+def kit_excess_lines(path):
+    """Count of the kit's rating excess lines that a finished transient printed, and its data rows.
+
+    Only a transient started with uic is accepted, because the kit also prints at the trial points of
+    an operating-point search."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such log")
+    started, rows, count = False, None, 0
+    with path.open(errors="replace") as log:
+        for line in log:
+            if not started:
+                started = TRANSIENT_START in line
+            elif TRANSIENT_ABORTED.search(line):
+                raise MeasurementError(f"{path.name}: the transient was aborted")
+            elif KIT_EXCESS.search(line):
+                count += 1
+            elif match := TRANSIENT_ROWS.match(line):
+                rows = int(match.group(1))
+                break
+    if not started:
+        raise MeasurementError(f"{path.name}: no transient started from the power-on state")
+    if rows is None:
+        raise MeasurementError(f"{path.name}: the transient did not finish")
+    return count, rows
+
+
+BENCHES = {"tune": tune, "quad": quad, "rotation": rotation, "wake": wake, "stress": stress}
 
 
 def main(argv=None):

@@ -66,6 +66,21 @@ def test_refuses_other_ports(tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
+def test_labelled_inner_nets_keep_their_names(tmp_path):
+    extracted = tmp_path / "labelled.spice"
+    extracted.write_text(".subckt cell_flat a xcoreI.gate_p b\n+ vss\n"
+                         "X0 a xcoreI.gate_p b vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u\n+ l=0.13u\n"
+                         "C0 xcoreI.gate_p vss 1.5f\n.ends\n")
+    schematic = tmp_path / "cell.sp"
+    schematic.write_text(".subckt cell a b vss\n.ends cell\n")
+    out = tmp_path / "out.spice"
+    assert main(extracted, schematic, out, "cell") == 0
+    text = out.read_text()
+    assert ".subckt cell a b vss\n" in text
+    assert "XM0 a xcoreI.gate_p b vss sg13_lv_nmos w=5e-06 l=1.3e-07 ng=1" in text
+    assert "C0 xcoreI.gate_p vss 1.5f" in text
+
+
 def test_refuses_a_garbled_transistor(tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(".subckt cell a b\nX0 a g b vss sg13_lv_nmos ad=0.95p w=5q l=0.13u\n.ends\n")

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from sasqlo_meas import MeasurementError
+from sasqlo_meas import MeasurementError, read_waveforms
 from sasqlo_meas.post import resonance, span_around
 
 
@@ -258,3 +260,106 @@ def test_seed_floor_of_a_tank_that_never_grows_fails():
     time = np.arange(0.0, 80e-9, 5e-12)
     with pytest.raises(MeasurementError):
         seed_floor(time, seeded_tank(time, 20e-9, 0.4e-3, 30e-9, grown=5e-3), 0.0)
+
+
+# TERMINAL STRESS
+CASES = Path(__file__).parent / "cases"
+PAIR_DEVICES = {"xa": ("d1", "g1", "s1", "0"), "xb": ("d2", "g2", "s2", "b2")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_picks_the_worst_device_and_pair_in_either_order(order):
+    from sasqlo_meas.post import largest_terminal_volts
+    wave = read_waveforms(CASES / "stress_record.txt")
+    devices = dict(list(PAIR_DEVICES.items())[::order])
+    # Gate to drain of xb spans -1.7 to +1.3 V, so half its span (1.5 V), its span (3.0 V) and its
+    # signed peak (1.3 V) all differ from the answer, and xa's largest is 1.62 V.
+    volts, device, terminals, at = largest_terminal_volts(wave, devices)
+    assert volts == pytest.approx(1.70, abs=1e-9)
+    assert (device, terminals) == ("xb", "vgd")
+    assert at == pytest.approx(3e-10)
+
+
+def test_stress_of_one_device_against_its_bulk_at_ground():
+    from sasqlo_meas.post import largest_terminal_volts
+    wave = read_waveforms(CASES / "stress_record.txt")
+    volts, device, terminals, _ = largest_terminal_volts(wave, {"xa": PAIR_DEVICES["xa"]})
+    assert (volts, device, terminals) == (pytest.approx(1.62, abs=1e-9), "xa", "vgb")
+
+
+def test_stress_with_a_net_missing_from_the_record_fails():
+    from sasqlo_meas.post import largest_terminal_volts
+    wave = read_waveforms(CASES / "stress_record.txt")
+    with pytest.raises(MeasurementError):
+        largest_terminal_volts(wave, {**PAIR_DEVICES, "xc": ("d3", "g2", "s2", "0")})
+
+
+def test_stress_of_a_truncated_record_fails():
+    with pytest.raises(MeasurementError):
+        read_waveforms(CASES / "stress_truncated.txt")
+
+
+def test_kit_excess_lines_of_a_finished_transient():
+    from sasqlo_meas.post import kit_excess_lines
+    assert kit_excess_lines(CASES / "stress_run.log") == (3, 10)
+
+
+@pytest.mark.parametrize("name", [
+    "missing.log",
+    "stress_unfinished.log",
+    "stress_aborted.log",
+    "stress_operating_point.log",
+])
+def test_kit_excess_lines_without_a_finished_transient_fails(name):
+    from sasqlo_meas.post import kit_excess_lines
+    with pytest.raises(MeasurementError):
+        kit_excess_lines(CASES / name)
+
+
+def test_stress_deck_writes_every_net_of_the_table():
+    from sasqlo_meas.post import STRESS_DEVICES
+    deck = (Path(__file__).parents[1] / "benches" / "stress.sp").read_text().replace("\n+", " ")
+    written = next(line for line in deck.splitlines() if line.startswith("wrdata")).split()[2:]
+    nets = {net for nets in STRESS_DEVICES.values() for net in nets} - {"0"}
+    assert {f"v({net})" for net in nets} <= set(written)
+
+
+def write_stress(folder, growth=0.0, missing_rows=0):
+    """A record of every net in the table with both tanks running from 20 ns, and its log.
+
+    The off bank switch of the Q tank sees 1.75 V from source to bulk at 30 ns, more than any tank node."""
+    from sasqlo_meas.post import STRESS_DEVICES
+    time = np.arange(0.0, 60e-9, 10e-12)
+    running = 0.4 * (time > 20e-9) * (1 + growth * (time - 20e-9) / 40e-9)
+    carrier = np.cos(2 * np.pi * 2.6e9 * time)
+    columns = {f"v({net})": 0.5 + 0 * time for nets in STRESS_DEVICES.values() for net in nets if net != "0"}
+    columns["v(vdd)"] = 1.2 + 0 * time
+    columns["v(band1)"] = 0.02 + 0 * time
+    for name, sign in (("i", 1), ("q", -1)):
+        columns[f"v(xdut.{name}p)"] = 1.2 + sign * running * carrier
+        columns[f"v(xdut.{name}n)"] = 1.2 - sign * running * carrier
+    columns["v(xdut.xcore.xtuneq.sw1_n)"] = 0.5 + 1.25 * np.exp(-((time - 30e-9) / 50e-12) ** 2)
+    write_record(folder / "stress_run.dat", columns, time)
+    log = (CASES / "stress_run.log").read_text()
+    (folder / "run.log").write_text(log.replace("Data Rows : 10", f"Data Rows : {len(time) + missing_rows}"))
+
+
+def test_stress_figures_of_a_steady_record(tmp_path, monkeypatch, capsys):
+    from sasqlo_meas.post import stress
+    write_stress(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stress()
+    output = capsys.readouterr().out
+    lines = output.strip().splitlines()
+    assert figures("\n".join(line for line in lines if "=" in line)) == {
+        "largest_volts": pytest.approx(1.75, abs=1e-5), "kit_excess_lines": 3}
+    assert "xdut.xcore.xtuneq.xmb1, vsb" in output
+
+
+@pytest.mark.parametrize("growth, missing_rows", [(0.1, 0), (0.0, 25)])
+def test_stress_of_a_growing_or_cut_record_fails(tmp_path, monkeypatch, growth, missing_rows):
+    from sasqlo_meas.post import stress
+    write_stress(tmp_path, growth, missing_rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        stress()
