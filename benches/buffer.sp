@@ -63,6 +63,12 @@ echo "buffer_i_ma = $&buffer_i_ma"
 echo "buffer_q_ma = $&buffer_q_ma"
 echo "supply_ma = $&supply_ma"
 
+* LO common mode, the level that the mixer switches see
+meas tran lo_mean_ip avg v(lo_ip) from=20n to=30n
+meas tran lo_mean_in avg v(lo_in) from=20n to=30n
+let lo_common_v = (lo_mean_ip + lo_mean_in)/2
+echo "lo_common_v = $&lo_common_v"
+
 * fundamental over 24 whole periods
 linearize lo_ip lo_in lo_qp lo_qn
 let freq = 2.44e9

@@ -43,7 +43,7 @@ save vdd vtune band0 band1 core_en lo_ip lo_in lo_qp lo_qn
 + xdut.xbuf_q.gate_p xdut.xbuf_q.gate_n xdut.xbuf_q.common
 + xdut.xclamp.gate
 
-tran 5p 170n 0 5p uic
+tran 5p 190n 0 5p uic
 wrdata stress_run.dat v(vdd) v(vtune) v(band0) v(band1) v(core_en) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 + v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.vb_buf) v(xdut.vb_core)
 + v(xdut.xcore.spi) v(xdut.xcore.sni) v(xdut.xcore.taili) v(xdut.xcore.spq) v(xdut.xcore.snq) v(xdut.xcore.tailq)

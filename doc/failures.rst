@@ -227,6 +227,35 @@ Tank nodes past the kit's rating
    margin is 31 mV. A regulated supply for the centre taps would keep the amplitude at every supply
    and was not built.
 
+Clamp loading deepened a seed null
+   With the clamps biased from ``bias_en`` on, ``rotation`` at fast_hot read 0.43 mV for the I
+   floor with an early Q seed, a row met before (``signoff sim`` outside CI, sources of 1252957
+   without the release device). At rest each clamp sits some 0.16 V below its threshold and loads
+   its tank node by about 0.4 mS, which slows the first nanoseconds of growth while the two
+   rotations beat. Gate capacitors of 1.35, 0.6 and 0.15 pF, 56 and 72 um clamps, a 0.18 V shift and a
+   replica of half the current density all left it between 0.43 and 0.47 mV, and with the clamps shrunk to nothing it
+   was met. The clamp gate is now held at vdd until ``core_en`` and falls to its level within a few
+   nanoseconds, before the growth reaches the threshold. The floor is then met at every corner and
+   the largest tank peak at 1.32 V and -40 C stays at 1.566 V.
+
+Buffer inputs in triode
+   The buffer gates sat on the tank at vdd, so with the clamped tank (0.32 V peak differential at
+   the least) the input pair ran near triode and its gates reached the tank's peak. The inputs are
+   now AC-coupled through 295 fF and biased from a replica diode on an rppd drop, which holds the
+   common source 0.20 to 0.38 V up over the corners. At 50 uA in the replica the gate bias took
+   about 30 ns longer than the bias lines to settle at slow_cold, and ``amp_ok`` rose with the cores
+   off in ``detector_margin``. The replica now takes 100 uA. Without the two small neutralising
+   capacitors from each gate to the output of its own phase, the input pair's Miller capacitance
+   loaded each tank by about 7 kohm.
+
+Bench mixer that never switched
+   The bench mixer held its switches' sources and drains at vdd/2 while the LO common mode sat near
+   vdd - 0.44 V, so they never conducted and each gate presented 99 fF. With the baseband at 0.3 V
+   the switches conduct on the LO's high half, and 94 um switches present 101.7 fF at the 0.71 V
+   LO common mode and 0.22 V peak (``mixer_gate``, typical). A lone driven gate moves its baseband
+   node through the 1 kohm source and reads about a fifth low, so ``mixer_gate`` holds that node
+   with 10 pF, as the four phases do in the macro, where their fundamentals cancel.
+
 Bias generator
 --------------
 
@@ -244,6 +273,13 @@ Follower loop phase margin
    The VGS-over-R follower loop first had 17 degrees of phase margin with unity gain at 4.5 GHz. A
    0.49 pF cap_cmim on its fold node makes that node the dominant pole. ``bias`` now shows the loop's
    step response at every corner.
+
+Start-up sense node below ground
+   The first ``stress`` run at ff, 1.32 V, -40 C printed 177 rating excesses from the kit's model,
+   none on the tanks: when ``bias_en_b`` falls, the gate of the long sense pull-up couples the sense
+   node to -0.33 V, which puts 1.65 V across the pull-up and 1.61 V from gate to drain of the kick
+   device. 37 fF on the sense node removed them and slowed ``bias`` at slow_cold from 50.5 to 84.0 ns.
+   13.5 fF also removes them, at 63.1 ns.
 
 Amplitude detector
 ------------------

@@ -51,7 +51,8 @@ def header(folder):
 def cv_deck(folder):
     lines = ["tune_array differential capacitance against vtune and band", header(folder),
              ".param vt=0.6 b0=0 b1=0",
-             "Xarray outp outn vtune band0 band1 vdd 0 tune_array",
+             "Xarray outp outn vtune band0 band1 vb_core vdd 0 tune_array",
+             "Xbias vdd vb_core vb_buf vb_det vdd 0 bias_gen",
              "Vdd vdd 0 {vdd}",
              "Vp outp 0 dc {vdd} ac 0.5",
              "Vn outn 0 dc {vdd} ac 0.5 180",
@@ -119,9 +120,10 @@ Xind_i ip in vdd tank_inductor
 Xind_q qp qn vdd tank_inductor
 Xbuf_i ip in lo_ip lo_in vb_buf vdd 0 lo_buffer
 Xbuf_q qp qn lo_qp lo_qn vb_buf vdd 0 lo_buffer
+Xclamp ip in qp qn core_en vb_det vdd 0 amplitude_clamp
 Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
 Rmid mid mid_src 2k
-Vmid mid_src 0 {{vdd/2}}
+Vmid mid_src 0 0.3
 Cw_ip ip 0 {wire}
 Cw_in in 0 {wire}
 Cw_qp qp 0 {wire}

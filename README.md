@@ -4,9 +4,11 @@ Sasqlo is a power-gated 2.4 GHz quadrature LC VCO hard macro for the radio of a 
 microcontroller, on IHP SG13G2 with 1.2 V sg13_lv devices. Two NMOS cross-coupled LC cores share one
 rotation through coupling transistors stacked in series with their switch pairs, so the coupling draws
 no current of its own. Each core has a switched-bias tail: two tail devices whose gates follow the two
-tank outputs through cap_cmim dividers, so each conducts on alternate half cycles. A sequencer on the
-32 MHz reference brings the bias and then the cores up from power-down and raises `ready` once an
-amplitude detector sees both phases, in well under 1 us.
+tank outputs through cap_cmim dividers, so each conducts on alternate half cycles. The tank centre
+taps sit at vdd, so a pmos clamp on each tank node holds its peak 0.16 V above vdd and every device
+inside the kit's 1.6 V rating up to 1.32 V. A sequencer on the 32 MHz reference brings the bias and
+then the cores up from power-down and raises `ready` once an amplitude detector sees both phases, in
+well under 1 us.
 
 ```
  vdd ──┬──────────────────────────────┬
@@ -16,7 +18,7 @@ amplitude detector sees both phases, in well under 1 us.
   │ tune_array I   lc_core I + quad_coupling I (gates qp,qn)│
   │ tune_array Q   lc_core Q + quad_coupling Q (gates in,ip)│
   └──┬──────────────┬─────────────────────────┬────────────┘
- vtune, band[1:0]   vb_core, core_en           ip,in / qp,qn
+ vtune, band[1:0]   vb_core, core_en           ip,in / qp,qn ──► [amplitude_clamp] (vb_det, core_en)
                     │                           │
  bias_en ──► [bias_gen] ─ vb_buf ─► [lo_buffer I] ─► lo_ip,lo_in ─► mixer
                     │          └──► [lo_buffer Q] ─► lo_qp,lo_qn ─► mixer
