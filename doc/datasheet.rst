@@ -6,8 +6,9 @@ microcontroller, on IHP SG13G2 with 1.2 V sg13_lv devices. Two NMOS cross-couple
 one rotation through coupling transistors stacked in series with their switch pairs. Each core has
 a switched-bias tail, whose two devices are gated by the two tank outputs through cap_cmim
 dividers. A tuning array of accumulation varactors and a 2-bit cap_cmim bank sets the frequency.
-rppd-loaded buffers drive the four LO outputs into a passive mixer. An amplitude detector tells the
-sequencer when both phases run. The sequencer on the 32 MHz reference brings up the bias and then
+A pmos clamp on each tank node holds its peak 0.16 V above vdd, so that no device passes the kit's
+1.6 V rating up to 1.32 V. rppd-loaded buffers with AC-coupled inputs drive the four LO outputs
+into a passive mixer. An amplitude detector tells the sequencer when both phases run. The sequencer on the 32 MHz reference brings up the bias and then
 the cores from power-down, and raises ``ready`` about 0.31 us after the release.
 
 .. code-block:: text
@@ -19,7 +20,7 @@ the cores from power-down, and raises ``ready`` about 0.31 us after the release.
      | tuning array I   core I + coupling I (gates qp, qn) |
      | tuning array Q   core Q + coupling Q (gates in, ip) |
      +--+---------------+------------------------+---------+
-    vtune, band[1:0]   vb_core, core_en         ip, in / qp, qn
+    vtune, band[1:0]   vb_core, core_en         ip, in / qp, qn --> [amplitude_clamp]
                         |                        |
     bias_en --> [bias_gen] - vb_buf -> [lo_buffer I] -> lo_ip, lo_in -> mixer
                         |         +--> [lo_buffer Q] -> lo_qp, lo_qn -> mixer
@@ -88,7 +89,8 @@ Operating conditions
    * - Reference
      - 32 MHz
    * - Load
-     - 100 fF on each LO output (sg13_lv switches of the mixer)
+     - 100 fF on each LO output, from the fundamental of the gate current of the mixer's sg13_lv
+       switches at the LO swing, with their sources and drains at a 0.3 V baseband level
 
 The sign-off corners are typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C, slow
 passives) and fast_hot (ff, 1.32 V, 85 C, fast passives). The crossings of these ranges that the
@@ -97,7 +99,7 @@ corners do not reach are recorded in the crossings note.
 Results
 -------
 
-Every figure below comes from the CI run of commit 5998bf6 (``bash .ci/run`` in a clean clone). The analog rows simulate the whole macro with
+Every figure below comes from the CI run of commit bd352b8 (``bash .ci/run`` in a clean clone). The analog rows simulate the whole macro with
 ``qvco_core`` from its drawn and extracted layout and the other blocks from their schematics.
 "Extracted" in the source column means that, "model" means the Verilog-A model, and "gates"
 means the sequencer's routed netlist.
@@ -113,21 +115,21 @@ means the sequencer's routed netlist.
      - Source
    * - Lower edge of the tuning span
      - at most 2.40 GHz
-     - 2.216 GHz
-     - 2.212 GHz
-     - 2.230 GHz
+     - 2.213 GHz
+     - 2.215 GHz
+     - 2.227 GHz
      - extracted
    * - Upper edge of the tuning span
      - at least 2.48 GHz
-     - 2.607 GHz
-     - 2.532 GHz
-     - 2.672 GHz
+     - 2.631 GHz
+     - 2.559 GHz
+     - 2.700 GHz
      - extracted
    * - LO swing, worst band and tuning
      - at least 400 mV
-     - 567.4 mV
-     - 601.5 mV
-     - 517.2 mV
+     - 534.2 mV
+     - 582.1 mV
+     - 479.2 mV
      - extracted
    * - Wake-up, release to settled LO with ready
      - at most 1.0 us
@@ -137,39 +139,42 @@ means the sequencer's routed netlist.
      - extracted
    * - I leading Q after wake-up
      - 80 to 100 deg
-     - 89.95 deg
-     - 89.96 deg
-     - 89.95 deg
+     - 89.97 deg
+     - 89.97 deg
+     - 89.97 deg
      - extracted
    * - Power-down current
      - at most 2 uA
      - not run (fast_hot row)
      - not run (fast_hot row)
-     - 0.436 uA
+     - 0.360 uA
      - extracted
    * - Bias start-up
      - at most 100 ns
-     - 30.8 ns
-     - 50.5 ns
-     - 22.3 ns
+     - 38.2 ns
+     - 63.1 ns
+     - 26.9 ns
      - extracted
    * - Model against transistors, worst frequency error
      - at most 1%
-     - 0.46%
-     - 0.22%
-     - 0.68%
+     - 0.24%
+     - 0.02%
+     - 0.43%
      - model and extracted
    * - Phase noise at 1 MHz, Leeson estimate from .noise
      - at most -112 dBc/Hz (stretch)
-     - -111.9 dBc/Hz
-     - -113.3 dBc/Hz
-     - -110.8 dBc/Hz
+     - -108.4 dBc/Hz
+     - -109.7 dBc/Hz
+     - -106.9 dBc/Hz
      - extracted, estimate
 
 The phase-noise figure is a Leeson estimate from the tank's loaded Q, the swing and the device
 noise of a .noise run at the balanced operating point, because ngspice has no periodic noise
-analysis. It meets the stretch aim only at slow_cold, and about 7 dB of it is the devices' own
-flicker corner, which probably overstates what reaches the carrier.
+analysis. It misses the stretch aim at every corner. The tank clamps hold the swing lower than
+before (0.48 V peak differential at band code 0 at typical), which cost about 3.5 dB against the
+-111.9 dBc/Hz of the unclamped design at typical, and the estimate does not count the clamps' own
+loss at the peaks. About 7 dB of it is the devices' own flicker corner, which probably overstates
+what reaches the carrier.
 
 At typical alone:
 
@@ -182,15 +187,15 @@ At typical alone:
      - Source
    * - Quadrature phase error, worst of 20 mismatch samples
      - at most 3 deg
-     - 0.64 deg
+     - 2.19 deg
      - extracted
    * - Active current
      - at most 12 mA
-     - 11.10 mA
+     - 11.12 mA
      - extracted
    * - Nominal frequency, band code 2, vtune 0.6 V
      - 2.40 to 2.48 GHz
-     - 2.416 GHz
+     - 2.429 GHz
      - extracted
    * - Sequencer bench failures, reset unknowns
      - 0, 0
@@ -208,21 +213,41 @@ At typical alone:
 Current
 -------
 
-At typical with both cores running (``quad``), the macro draws 11.10 mA from vdd:
+At typical with both cores running (``quad``, CI run of bd352b8), the macro draws 11.12 mA from
+vdd, and 10.84 to 11.43 mA over the 20 mismatch samples of the same run. The clamps pour the cores'
+excess current into vdd, so clamping saves no current.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Condition
      - Current
-   * - Two cores, running (2.59 mA each at zero swing)
-     - 5.53 mA
-   * - Two LO buffers, about 2.55 mA each (mean of the ``bias_currents`` samples)
-     - 5.09 mA
-   * - Bias generator, detector and the rest
-     - 0.48 mA
+   * - typical (tt, 1.2 V, 25 C)
+     - 11.12 mA
+   * - slow_cold (ss, 1.08 V, -40 C)
+     - 10.07 mA
+   * - fast_hot (ff, 1.32 V, 85 C)
+     - 12.02 mA
+   * - ff, 1.32 V, -40 C, the largest over the specification's range
+     - 12.94 mA
 
-In power-down the macro draws 0.436 uA at fast_hot.
+The last three come from ``signoff sim quad --samples 0`` on bd352b8, outside CI. The 12 mA
+limit is stated at typical, where the margin is 0.88 mA. In power-down the macro draws 0.360 uA at
+fast_hot (CI run of bd352b8).
+
+Device ratings
+--------------
+
+The tank centre taps sit at vdd, so each tank node would peak at vdd plus half the differential
+swing. A pmos clamp on each node conducts into vdd once the node passes vdd by 0.16 V, set by a
+replica at the clamp's threshold current density and a shift across rppd. The clamp gate is held
+at vdd until ``core_en`` so that the clamps do not load the tank while it grows from its seed.
+The largest terminal voltage of the sg13_lv devices on and around the tanks, from power-on to
+steady state at band code 0 and vtune 1.0 V (``stress``, CI run of bd352b8), is 1.537 V at
+fast_hot and 1.566 to 1.567 V at 1.32 V and -40 C at each corner's process, and the kit's own
+check prints no excess. The LO common mode is 0.71 V at typical (0.61 V at slow_cold, 0.83 V at
+fast_hot; ``buffer`` at 0.32 V tank swing, outside CI), and the bench mixer's baseband sits at
+0.3 V.
 
 Area
 ----
@@ -236,6 +261,8 @@ Area
      - 25938 um2 (109 x 238 um)
    * - ``sasqlo_seq`` after the OpenROAD flow
      - 1669 um2 of cells in a 4768 um2 core (105.8 x 105.8 um die)
+   * - Tank clamps, estimate
+     - about 600 um2
    * - Whole macro, estimate
      - about 0.18 mm2
 

@@ -195,7 +195,10 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        of ``bias_en_b`` drove the start-up sense node of ``bias_gen`` 0.33 V below ground at
        1.32 V, which the same bench found, and a 13.5 fF capacitor now holds it.
      - ``stress`` (rows terminal_volts at every corner, terminal_volts_cold_high at 1.32 V and
-       -40 C, terminal_excess for the kit's own printout); STRESS_FIGURES
+       -40 C, terminal_excess for the kit's own printout). CI run of bd352b8: 1.537 V at fast_hot, 1.566 to
+       1.567 V at 1.32 V and -40 C, no excess printed. ``make crossings`` on bd352b8: at most
+       1.596 V (slow process, fast passives, 1.32 V, -40 C). The clamps cost swing at the hot
+       crossings (Crossings note, pending list)
    * - 19
      - With ``pd`` high and ``clk_ref`` running the routed sequencer draws about 20 uA, which
        ``pd`` leaves out.
@@ -212,8 +215,13 @@ A clamp on the tank nodes was added to the architecture for finding 18.
      - The bench mixer held its switches at vdd/2 while the LO common mode sat near vdd - 0.44 V,
        so the switches never conducted and presented 99 fF instead of a switching mixer's load.
      - serious
-     - MIXER_FIX
-     - MIXER_COVER
+     - The bench mixer's sources and drains sit at a 0.3 V baseband level, where the switches
+       conduct on the LO's high half, and 94 um switches present 101.7 fF from the fundamental of
+       the gate current at 0.22 V peak about the 0.71 V LO common mode. The buffer inputs are
+       AC-coupled, biased from their own replica, and the buffer gain makes up the smaller tank.
+     - ``mixer_gate`` (typical, outside CI); ``tune`` and ``quad`` on that load, rows swing
+       (479.2 mV worst, fast_hot) and phase_error (2.19 deg worst of 20 samples), CI run of
+       bd352b8. The swing misses at three crossings (Crossings note)
    * - 22
      - ``ready`` is counted in reference cycles, so a late ``amp_ok`` does not show until it loses
        a whole cycle.
@@ -225,7 +233,8 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        -40 C.
      - minor
      - The datasheet gives the largest current over the range beside the typical row.
-     - CURRENT_COVER
+     - ``quad`` at ff, 1.32 V, -40 C: 12.94 mA (``signoff sim`` on bd352b8, outside CI), beside
+       11.12 mA at typical (row active_current, CI run of bd352b8) in the datasheet
    * - 24
      - The phase-noise estimate rests on one tank's Q, the devices' own flicker corner and a
        balanced operating point, and says nothing of the switched-bias tail.

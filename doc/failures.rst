@@ -256,6 +256,23 @@ Bench mixer that never switched
    node through the 1 kohm source and reads about a fifth low, so ``mixer_gate`` holds that node
    with 10 pF, as the four phases do in the macro, where their fundamentals cancel.
 
+Swing lost at the hot crossings with the clamps
+   ``make crossings`` on bd352b8 gave 239.0 mV of buffer swing at fast MOS with slow passives,
+   362.6 mV at slow MOS, 1.08 V, 85 C and 373.2 mV at fast MOS, 1.08 V, 85 C, all in band code 3 at
+   vtune 0.2 V, against 408.4, 475 and 463 mV before the clamps. At 85 C the clamps' exponential
+   onset is softer, so they load the lossiest setting well below their threshold, and at 1.08 V the
+   threshold, which follows vdd, clamps where the supply leaves room. The cold end leaves no margin
+   to raise the threshold (1.596 V at slow MOS, fast passives, 1.32 V, -40 C). Not mended: it needs a
+   threshold that rises with temperature or with falling vdd, or a regulated centre tap.
+
+Phase error with the AC-coupled buffers
+   The worst of 20 samples in ``quad`` rose from 0.64 to 2.19 deg (CI run of bd352b8) while the tank
+   phase error stayed at 0.67 deg or less, so the buffers carry most of it. Load resistors of four
+   times the area, an input pair of twice the width and length, no neutralising capacitors and a
+   gate-bias replica of four times the area each moved single samples by up to 1.2 deg either way
+   (8 samples, ``signoff sim``, outside CI), and none was kept. The row's limit of 3 deg is met; the
+   1.5 deg design aim is not.
+
 Bias generator
 --------------
 

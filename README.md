@@ -38,71 +38,77 @@ the logic bench use it. The datasheet (`doc/datasheet.rst`) carries the same fig
 
 The drawn core has its switch and coupling pairs interdigitated in common-centroid rows with end
 dummies, its four coupling feeds on equal shielded lines, and each core's tails and tail dividers
-between its halves. Its figures come from `signoff run signoff/qvco_core.toml` in the CI run of
-commit 5998bf6 (SIGNOFF PASS), and the tank capacitances from `tools/tank_caps.py` on the extraction
-that the benches simulate:
+between its halves. Its inner nets (switch sources, tails, tail gates, bank nodes and inverter
+outputs) carry labels named by their schematic path, so the `stress` bench reads them on the
+extraction. Its figures come from `signoff run signoff/qvco_core.toml` in the CI run of commit
+bd352b8 (SIGNOFF PASS), and the tank capacitances from `tools/tank_caps.py` on that extraction:
 
 | Figure | Value |
 |---|---|
 | Area | 25938 um2 (109 x 238 um) |
 | DRC (kit's KLayout deck), LVS (netgen) | no error, LVS match |
-| Tank-node wiring capacitance, ip, in, qp, qn | 104.49, 104.86, 104.83, 104.54 fF |
+| Tank-node wiring capacitance, ip, in, qp, qn | 104.56, 104.93, 104.90, 104.61 fF |
 | I against Q, p against n | 0.34 fF, 0.36 fF |
-| core_quadrature (I tank leading Q, extracted core alone) | 89.953 to 89.961 deg over the three corners |
 | Planted faults | the open switch gate jumper (lvs) and the swapped Q coupling (core_quadrature) are both caught |
 
-Figures of the whole macro, from the same CI run of commit 5998bf6 (`bash .ci/run` in a clean clone
+Figures of the whole macro, from the CI run of commit bd352b8 (`bash .ci/run` in a clean clone
 with an empty HOME). "Worst" is over the corners or samples that the row covers. The source is the
-extracted core unless the row says otherwise.
+extracted core.
 
 | Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
-| tuning_low | at most 2.40 GHz | 2.230 GHz (fast_hot) | 2.212 to 2.230 | `tune`, all corners |
-| tuning_high | at least 2.48 GHz | 2.532 GHz (slow_cold) | 2.532 to 2.672 | `tune`, all corners |
-| swing | at least 400 mV | 517.2 mV (fast_hot) | 517.2 to 601.5 | `tune`, all corners |
+| tuning_low | at most 2.40 GHz | 2.227 GHz (fast_hot) | 2.213 to 2.227 | `tune`, all corners |
+| tuning_high | at least 2.48 GHz | 2.559 GHz (slow_cold) | 2.559 to 2.700 | `tune`, all corners |
+| swing | at least 400 mV | 479.2 mV (fast_hot) | 479.2 to 582.1 | `tune`, all corners |
 | wakeup | at most 1.0 us | 0.313 us | 0.3126 to 0.3127 | `wake`, all corners |
-| phase_error | at most 3 deg | 0.64 deg | 0.009 to 0.64 over 20 samples | `quad`, typical |
-| active_current | at most 12 mA | 11.10 mA | | `quad`, typical |
-| powerdown_current | at most 2 uA | 0.44 uA | | `pd`, fast_hot |
-| function | 80 to 100 deg | 89.95 deg | 89.95 to 89.96 | `wake`, all corners |
-| function_typical | 2.40 to 2.48 GHz | 2.416 GHz | | `wake`, typical |
-| bias_startup | at most 100 ns | 50.5 ns (slow_cold) | 22.3 to 50.5 | `bias`, all corners |
-| model_frequency (model against extracted macro) | at most 1% | 0.68% (fast_hot) | 0.22 to 0.68 | `model`, all corners |
-| sequencer_bench (RTL around the model) | 0 failed checks | 0 | | `logic` |
-| sequencer_reset (RTL and routed netlist) | 0 unknown outputs | 0 | | `logic` |
-| flow_routed (routed sequencer) | 0 violations | 0 | | `flow` |
-| flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | 29.54 and 0.126 ns | | `flow` |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.8 dBc/Hz (fast_hot), not met | -113.3 to -110.8 | `pn`, all corners |
-| rotation_q_inverted, _early, _late | 80 to 100 deg | 89.96 deg | 89.96 to 90.00 | `rotation`, all corners |
-| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.968 mV (fast_hot) | 0.968 to 1.005 | `seed`, all corners |
-| detector_assert_mismatch | at least 0 mV | 110 mV | 110 to 169 over 20 samples | `detector_margin`, typical |
-| detector_off_mismatch | at least 0 mV | 251 mV | 251 to 310 over 20 samples | `detector_margin`, typical |
-| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.330 mA | 2.330 to 2.678 over 20 samples | `bias_currents`, typical |
-| bias_core_mismatch | 2.34 to 2.86 mA | 2.480 mA | 2.480 to 2.718 over 20 samples | `bias_currents`, typical |
-| wake_seed_floor (both tanks) | at least 0.5 mV | 2.65 mV (slow_cold) | 2.65 to 3.98 | `wake`, all corners |
-| wake_seed_floor_i, _q | at least 0.5 mV | 0.96 mV (I, slow_cold) | 0.96 to 5.18 | `wake`, all corners |
-| rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.64 mV (late, slow_cold) | 0.64 to 2.82 | `rotation`, all corners |
-| rotation_seed_floor_i_inverted | at least 0.5 mV | 0.39 mV at slow_cold, not met | 0.39 to 2.73 | `rotation`, all corners |
-| rotation_seed_floor_q_late | at least 0.5 mV | 0.45 mV at slow_cold, not met | 0.45 to 4.33 | `rotation`, all corners |
-| other single-tank seed floors of `rotation` | at least 0.5 mV | 0.545 mV (I, early, fast_hot) | 0.545 to 3.35 | `rotation`, all corners |
+| phase_error | at most 3 deg | 2.19 deg | 0.10 to 2.19 over 20 samples | `quad`, typical |
+| active_current | at most 12 mA | 11.12 mA | | `quad`, typical |
+| powerdown_current | at most 2 uA | 0.36 uA | | `pd`, fast_hot |
+| function | 80 to 100 deg | 89.97 deg | 89.97 to 89.97 | `wake`, all corners |
+| function_typical | 2.40 to 2.48 GHz | 2.429 GHz | | `wake`, typical |
+| bias_startup | at most 100 ns | 63.1 ns (slow_cold) | 26.9 to 63.1 | `bias`, all corners |
+| model_frequency (model against extracted macro) | at most 1% | 0.43% (fast_hot) | 0.02 to 0.43 | `model`, all corners |
+| sequencer_bench, sequencer_reset | 0 | 0, 0 | | `logic` |
+| flow_routed, flow_setup, flow_hold | 0 violations, at least 0 ns | 0, 29.54 and 0.126 ns | | `flow` |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -106.9 dBc/Hz (fast_hot), not met | -109.7 to -106.9 | `pn`, all corners |
+| terminal_volts (largest sg13_lv terminal pair) | at most 1.6 V | 1.537 V (fast_hot) | 1.295 to 1.537 | `stress`, all corners |
+| terminal_volts_cold_high (1.32 V, -40 C) | at most 1.6 V | 1.567 V (typical process) | 1.566 to 1.567 | `stress` |
+| terminal_excess (kit's own printout) | 0 lines | 0 | | `stress`, all corners |
+| rotation_q_inverted, _early, _late | 80 to 100 deg | 90.02 deg | 90.00 to 90.02 | `rotation`, all corners |
+| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.943 mV (fast_hot) | 0.943 to 0.982 | `seed`, all corners |
+| detector_assert_mismatch | at least 0 mV | 94.3 mV | 94.3 to 131.4 over 20 samples | `detector_margin`, typical |
+| detector_off_mismatch | at least 0 mV | 188.6 mV | 188.6 to 225.7 over 20 samples | `detector_margin`, typical |
+| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.319 mA | 2.319 to 2.686 | `bias_currents`, typical |
+| bias_core_mismatch | 2.34 to 2.86 mA | 2.724 mA | 2.532 to 2.724 | `bias_currents`, typical |
+| wake_seed_floor (both tanks) | at least 0.5 mV | 2.58 mV (slow_cold) | 2.58 to 3.82 | `wake`, all corners |
+| wake_seed_floor_i, _q | at least 0.5 mV | 0.944 mV (I, slow_cold) | 0.944 to 4.96 | `wake`, all corners |
+| rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.635 mV (late, slow_cold) | 0.635 to 2.75 | `rotation`, all corners |
+| rotation_seed_floor_i_inverted | at least 0.5 mV | 0.353 mV at fast_hot, not met (out of reach) | 0.353 to 2.57 | `rotation`, all corners |
+| other single-tank seed floors of `rotation` | at least 0.5 mV | 0.514 mV (I, early, fast_hot) | 0.514 to 4.18 | `rotation`, all corners |
 
-That run ended SIGNOFF OPEN for `sasqlo`: the two single-tank seed floors above are its only
-failures, and both are on `signoff/pending`. Every planted fault was caught: the swapped Q coupling
-by the rotation rows, the swapped band pins inside `qvco_core` by model_frequency, and the early
-`core_en` by sequencer_bench. The benches summed to 111.6 CPU-minutes (`tools/bench_times.py` in
-the CI log), and the run took 24.6 minutes on 8 cores.
+That run ended SIGNOFF OPEN for `sasqlo`: rotation_seed_floor_i_inverted is its only failure, on
+`signoff/pending` and carrying `out_of_reach` with three recorded attempts (`doc/attempts/`).
+Every planted fault was caught. The benches summed to 120.4 CPU-minutes (`tools/bench_times.py`
+in the CI log), and the run took 23.8 minutes on 8 cores.
+
+The phase error rose from 0.64 to 2.19 deg with the AC-coupled buffers and the clamped tank
+(tank phase error at most 0.67 deg in the same samples), inside the limit and past the 1.5 deg
+design aim. Runs with larger load resistors, a larger input pair, no neutralising capacitors and
+a larger gate-bias replica moved single samples by up to 1.2 deg either way and did not find one
+dominant device (`signoff sim quad` with 8 samples, outside CI).
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Phase error per percent of extra capacitance on the I tank | the lead moves by 0.415 deg per percent | `make skew`, typical, extracted core, sources of 4bbb481 |
-| Core current a core, zero swing and running | 2.59 and 2.77 mA | `quad`, typical, CI run of 5998bf6 |
-| Band overlap, adjacent bands | at least 1.13% at slow_cold, 4.55% at typical, 7.16% at fast_hot | `tune`, CI run of 5998bf6 |
-| Sequencer area | 1669 um2 of cells in a 4768 um2 core | `flow`, CI run of 5998bf6 |
-| Crossings | every locked row met, swing 408.4 mV at fast MOS with slow passives | `make crossings` benches on the extracted core of 4bbb481 (Crossings note) |
+| Largest active current over the range | 12.94 mA at ff, 1.32 V, -40 C (12.02 mA at fast_hot, 10.07 mA at slow_cold) | `signoff sim quad --samples 0` on bd352b8, outside CI |
+| Active current over 20 mismatch samples at typical | 10.84 to 11.43 mA | `quad`, CI run of bd352b8 |
+| LO common mode at 0.32 V tank swing | 0.712 V typical, 0.615 V slow_cold, 0.827 V fast_hot | `buffer`, `signoff sim` on bd352b8, outside CI |
+| Mixer baseband level and gate capacitance | 0.3 V, 101.7 fF at 0.22 V peak about 0.71 V | `mixer_gate`, typical, outside CI |
+| Phase error per percent of extra capacitance on the I tank | the lead moves by 0.415 deg per percent | `make skew`, typical, extracted core, sources of 4bbb481 (not run again) |
+| Crossings | swing 239.0 mV at fast MOS with slow passives and below 400 mV at the two 85 C, 1.08 V crossings; tuning_low 2.4046 GHz at slow MOS with fast passives; amp_ok with the cores off in 7 of 100 samples; largest terminal voltage 1.596 V | `make crossings` benches on bd352b8 (Crossings note) |
 
-The nominal setting, band code 2 at vtune 0.6 V, runs at 2.42 GHz at typical. The fixed
+The nominal setting, band code 2 at vtune 0.6 V, runs at 2.43 GHz at typical (2.4285 GHz in `quad`, CI run of bd352b8). The fixed
 capacitors were enlarged so that the lowest band reaches 2.40 GHz with slow MOS and fast passives,
 which moved it from 2.44 GHz.
 
@@ -155,4 +161,5 @@ run, `make datasheet_plots` redraws the datasheet's curves from it, with matplot
 | `faults/` | Planted faults, each a patch applied to a copy by sign-off |
 | `tools/` | Bench time sum for the CI log, and the tank-node capacitance of the extraction |
 | `doc/` | Datasheet with its curves and their generator (`doc/plots.py`), design review, design failures, crossings and the layout plot |
+| `doc/attempts/` | Records of the three design attempts on the single-tank seed floors, which `out_of_reach` names |
 | `tests/` | pytest cases of the meter and tools, with their inputs in `tests/cases/` |
