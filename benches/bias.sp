@@ -5,7 +5,7 @@ Bias generator start-up from power-down and on supply ramps
 Vdd_edge vdd_edge 0 {vdd}
 Ven_edge en_edge_src 0 pulse(0 {vdd} 20n 100p 100p 2u 4u)
 Ren_edge en_edge_src en_edge 1k
-Xbias_edge en_edge core_edge buf_edge det_edge vdd_edge 0 bias_gen
+Xbias_edge en_edge core_edge buf_edge det_edge ptat_edge vdd_edge 0 bias_gen
 Vload_edge vdd_edge vdd_load_edge 0
 Xcore_edge core_edge vdd_load_edge core_cores
 Xbuf_i_edge vdd_load_edge vdd_load_edge lo_ip lo_in buf_edge vdd_load_edge 0 lo_buffer
@@ -16,13 +16,13 @@ Xok ok_buf amp_ok vdd_load_edge 0 sg13g2_buf_1
 * SUPPLY RAMP WITH BIAS_EN HIGH
 Vdd_on vdd_on 0 pwl(0 0 1u {vdd})
 Ren_on vdd_on en_on 1k
-Xbias_on en_on core_on buf_on det_on vdd_on 0 bias_gen
+Xbias_on en_on core_on buf_on det_on ptat_on vdd_on 0 bias_gen
 Xcore_on core_on vdd_on core_cores
 
 * SUPPLY RAMP WITH BIAS_EN LOW
 Vdd_off vdd_off 0 pwl(0 0 1u {vdd})
 Ren_off en_off 0 1k
-Xbias_off en_off core_off buf_off det_off vdd_off 0 bias_gen
+Xbias_off en_off core_off buf_off det_off ptat_off vdd_off 0 bias_gen
 Xcore_off core_off vdd_off core_cores
 
 * CORE LOAD

@@ -5,7 +5,7 @@ Bias line currents at their loads, from the operating point with the bias enable
 Vdd vdd 0 {vdd}
 Ren vdd bias_en 1k
 Vsense_bias vdd vdd_bias 0
-Xbias bias_en vb_core vb_buf vb_det vdd_bias 0 bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd_bias 0 bias_gen
 
 * CORES
 * Enabled and balanced, so each tail carries its zero-swing current.

@@ -9,8 +9,14 @@ Xphase_q qp qn vb alive compare_q vdd vss amp_detector_phase
 * output is held low whenever the bias is off.
 XMoff_p bias_off vb vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ; about 1 uA
 XMoff_n bias_off vb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; strong
-XMalive_p alive bias_off vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; logic
-XMalive_n alive bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic
+* alive follows the bias about 25 ns late. The buffer input gates charge through their bias
+* resistors for 15 to 20 ns after the bias is up, and until then the buffer outputs sit at vdd,
+* the threshold has no offset above them and mismatch alone decided the comparator: amp_ok rose
+* for 6 ns with the cores off in 6 of 20 samples at ss, 1.08 V, 85 C (make crossings, bd352b8).
+XRlate bias_off bias_late vss rhigh w=0.5u l=90u b=0 ; about 245 kohm, RC about 35 ns
+XClate bias_late vss cap_cmim w=10u l=10u ; with XRlate
+XMalive_p alive bias_late vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; logic
+XMalive_n alive bias_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic
 
 * OUTPUT LOGIC
 XMhigh_i_p high_i compare_i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; logic

@@ -1,4 +1,6 @@
-.subckt bias_gen bias_en vb_core vb_buf vb_det vdd vss
+.subckt bias_gen bias_en vb_core vb_buf vb_det vbn vdd vss
+* vbn, the beta multiplier's diode, is a port: the amplitude clamp mirrors it for a current
+* that rises with temperature.
 
 * ENABLE INVERTER
 XMen_p bias_en_b bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; logic drive only

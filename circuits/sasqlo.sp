@@ -1,7 +1,7 @@
 .subckt sasqlo vdd vss vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok
 
 * BIAS
-Xbias bias_en vb_core vb_buf vb_det vdd vss bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd vss bias_gen
 
 * QUADRATURE CORE AND TANK INDUCTORS
 Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd vss qvco_core
@@ -9,7 +9,7 @@ Xind_i ip in vdd tank_inductor
 Xind_q qp qn vdd tank_inductor
 
 * AMPLITUDE CLAMP
-Xclamp ip in qp qn core_en vb_det vdd vss amplitude_clamp
+Xclamp ip in qp qn core_en vb_det vb_ptat vdd vss amplitude_clamp
 
 * LO BUFFERS
 Xbuf_i ip in lo_ip lo_in vb_buf vdd vss lo_buffer

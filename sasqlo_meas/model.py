@@ -52,7 +52,7 @@ def cv_deck(folder):
     lines = ["tune_array differential capacitance against vtune and band", header(folder),
              ".param vt=0.6 b0=0 b1=0",
              "Xarray outp outn vtune band0 band1 vb_core vdd 0 tune_array",
-             "Xbias vdd vb_core vb_buf vb_det vdd 0 bias_gen",
+             "Xbias vdd vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen",
              "Vdd vdd 0 {vdd}",
              "Vp outp 0 dc {vdd} ac 0.5",
              "Vn outn 0 dc {vdd} ac 0.5 180",
@@ -114,13 +114,13 @@ def core_deck(folder, code, volts, record):
     wire = wire_load()
     return f"""qvco_core oscillating with its inductors, wire loads, LO buffers and bias
 {header(folder)}
-Xbias bias_en vb_core vb_buf vb_det vdd 0 bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen
 Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd 0 qvco_core
 Xind_i ip in vdd tank_inductor
 Xind_q qp qn vdd tank_inductor
 Xbuf_i ip in lo_ip lo_in vb_buf vdd 0 lo_buffer
 Xbuf_q qp qn lo_qp lo_qn vb_buf vdd 0 lo_buffer
-Xclamp ip in qp qn core_en vb_det vdd 0 amplitude_clamp
+Xclamp ip in qp qn core_en vb_det vb_ptat vdd 0 amplitude_clamp
 Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
 Rmid mid mid_src 2k
 Vmid mid_src 0 0.3

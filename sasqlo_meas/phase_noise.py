@@ -204,13 +204,13 @@ def circuit(core_on, inductor="tank_inductor"):
 .include {ROOT}/benches/mixer_load.sp
 
 * MACRO PARTS
-Xbias bias_en vb_core vb_buf vb_det vdd 0 bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen
 Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd 0 qvco_core
 Xind_i ip in vdd {inductor}
 Xind_q qp qn vdd {inductor}
 Xbuf_i ip in lo_ip lo_in vb_buf vdd 0 lo_buffer
 Xbuf_q qp qn lo_qp lo_qn vb_buf vdd 0 lo_buffer
-Xclamp ip in qp qn core_en vb_det vdd 0 amplitude_clamp
+Xclamp ip in qp qn core_en vb_det vb_ptat vdd 0 amplitude_clamp
 Cw_ip ip 0 {loads['ip']}
 Cw_in in 0 {loads['in']}
 Cw_qp qp 0 {loads['qp']}
