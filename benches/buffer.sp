@@ -34,7 +34,7 @@ Cw_qp lo_qp 0 12f
 Cw_qn lo_qn 0 12f
 Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
 Rmid mid mid_src 1k
-Vmid mid_src 0 0.3
+Vmid mid_src 0 {baseband}
 Xdet lo_ip lo_in lo_qp lo_qn vb_det amp_ok vdd 0 amp_detector
 Xok ok_buf amp_ok vdd 0 sg13g2_buf_1
 

@@ -10,7 +10,7 @@
 Xdut vdd 0 vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok sasqlo
 Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
 Rmid mid mid_src 2k
-Vmid mid_src 0 0.3
+Vmid mid_src 0 {baseband}
 
 * SUPPLIES
 * supply_start below 1 ramps the macro supply from that share of vdd at the start of a transient.

@@ -19,7 +19,7 @@ Vcm lo_rest 0 {lo_cm}
 * cancels there, while a lone gate moves mid through Rmid and reads a fifth low.
 Xmix lo_ip lo_rest lo_rest lo_rest mid 0 mixer_load
 Rmid mid mid_src 1k
-Vmid mid_src 0 0.3
+Vmid mid_src 0 {baseband}
 Cmid mid 0 10p
 
 .control

@@ -4,16 +4,15 @@ Crossings
 The three sign-off corners do not reach every crossing of the supply, temperature and passive
 ranges. We ran each block's shortest bench once at the crossings below with ``make crossings``
 (configuration ``crossings/sasqlo_crossings.toml``, which adds these corners to the sign-off
-configuration), outside CI. Every run used the extracted ``qvco_core``. The latest run, on the
-sources of bd352b8 (tank clamps, AC-coupled buffers, switching bench mixer), is the one whose
-figures stand below. It was the command of ``make crossings`` with ``-j 8`` in the clean clone of
-that commit's CI run, and it added ``stress``. The history of the earlier runs follows. The first run was made on
+configuration), outside CI. Every run used the extracted ``qvco_core``. The latest run, on the sources of add70d8 (clamp shift rising with temperature, detector held
+off until the buffers are biased), is the one whose figures stand below. It ran the benches and
+corners of ``make crossings`` through ``signoff sim`` with ``-j 5`` in the project folder. The history of the earlier runs follows. The first run was made on
 the sources of 9cfb739 with 28.7 um fixed capacitors, and the benches that started after the
 extraction was flattened (6ed8891) took that netlist, with about 1.5 fF more on each tank node.
 Its ``tune`` missed tuning_low at slow_fast_passives, so the fixed capacitors went to 29.2 um. When
 the pairs were interdigitated and the dividers moved (4bbb481, fixed capacitors 29.5 um), ``tune``
 and ``core`` were run again at every crossing (``signoff sim crossings/sasqlo_crossings.toml core
-tune`` at the five crossings). The ``tune`` and ``core`` figures below come from that run on 4bbb481
+tune`` at the five crossings). The ``tune`` and ``core`` figures under earlier runs come from that run on 4bbb481
 and the rest from the first run. Of those, ``pd`` and ``bias`` hold the core as a load, and were not
 run again at the crossings. At the sign-off corners the interdigitated core moved them little
 (0.436 against 0.44 uA in power-down at fast_hot, and 50.5 ns of bias start-up at slow_cold in both,
@@ -56,7 +55,7 @@ CI runs of 9e42d83 and f2dda41).
 Results
 -------
 
-Run on bd352b8, extracted core. Tuning edges are band code 3 at vtune 0.2 V and band code 0 at
+Run on add70d8, extracted core. Tuning edges are band code 3 at vtune 0.2 V and band code 0 at
 1.0 V, swing is the worst band and tuning, ``stress`` is the largest terminal voltage at the
 crossing and at 1.32 V and -40 C with that crossing's process and passives:
 
@@ -73,77 +72,74 @@ crossing and at 1.32 V and -40 C with that crossing's process and passives:
      - bias_startup (ns)
      - core loop gain
    * - slow_cold_high
-     - 2.132
-     - 2.562
-     - 673.0
-     - 1.567
-     - 1.567
-     - 0.0010
+     - 2.133
+     - 2.564
+     - 665.5
+     - 1.561
+     - 1.561
+     - 0.0011
      - 47.6
      - 2.36
    * - slow_hot_low
-     - 2.157
-     - 2.530
-     - 362.6, not met
-     - not settled
-     - 1.567
-     - 0.013
+     - 2.155
+     - 2.516
+     - 507.3
+     - 1.326
+     - 1.561
+     - 0.033
      - 55.6
      - 2.14
    * - fast_hot_low
-     - 2.302
-     - 2.704
-     - 373.2, not met
-     - 1.276
-     - 1.566
-     - 0.32
-     - 32.9
+     - 2.301
+     - 2.689
+     - 467.7
+     - 1.325
+     - 1.554
+     - 0.53
+     - 32.8
      - 2.27
    * - slow_fast_passives
-     - 2.405, not met
-     - 2.765
-     - 619.9
-     - 1.317
-     - 1.596
+     - 2.406, not met
+     - 2.766
+     - 615.9
+     - 1.313
+     - 1.584
      - 0.0003
      - 49.1
      - 2.53
    * - fast_slow_passives
-     - 2.065
-     - 2.500
-     - 239.0, not met
-     - 1.501
-     - 1.542
-     - 0.36
+     - 2.068
+     - 2.489
+     - 455.7
+     - 1.552
+     - 1.534
+     - 0.59
      - 32.2
      - 2.13
 
-The kit's own check printed no rating excess in any ``stress`` run that finished. ``bias_loop_stability``
-reads 1.00 at each crossing. The detector asserts at every one of 20 mismatch samples at each
-crossing (least margin 63.4 mV at fast_slow_passives).
+The swing meets the 440 mV aim at every crossing. The kit's own check printed no rating excess in
+any ``stress`` run, and each of them settled. ``bias_loop_stability`` reads 1.00 at each crossing.
+Over 20 mismatch samples at each crossing the detector asserts every time (least margin 63.3 mV at
+fast_slow_passives) and stays low with the cores off (least margin 167.1 mV at slow_fast_passives).
 
-Misses, each also on the pending list and not yet mended:
+Misses, each also on the pending list:
 
-- The buffer swing falls below the 400 mV limit at the three hot or low-supply crossings, in band
-  code 3 at vtune 0.2 V, the lossiest setting: 239.0 mV at fast_slow_passives, 362.6 mV at
-  slow_hot_low and 373.2 mV at fast_hot_low. The run before the clamp gave 408.4, 475 and 463 mV
-  there. The clamp threshold sits a fixed 0.16 V above vdd, and at 85 C its exponential onset is
-  softer, so the clamps already load the tank at swings well below the threshold. Mending it needs
-  a threshold that rises with temperature or with falling vdd, or a regulated centre tap, and
-  the 1.596 V at slow_fast_passives, 1.32 V, -40 C leaves no room to raise it at the cold end.
-- The lowest band at slow_fast_passives reaches 2.4046 GHz, 4.6 MHz short of the 2.40 GHz limit
-  (2.387 GHz before these changes). The cause was not analysed.
-- ``detector_off_mismatch`` fails in 6 of 20 samples at slow_hot_low and 1 of 20 at
-  slow_fast_passives: ``amp_ok`` rises with the cores off. At slow_cold the same fault came from the
-  new buffer gate bias settling about 30 ns after the bias lines and went when its replica current
-  was doubled. That it is the cause here was not checked.
-- ``stress`` at slow_hot_low ended with the tank still moving by 0.6% over its last 10 ns, so the
-  bench printed no figure there. The supply is 1.08 V, so the tank peak is near 1.3 V.
+- The lowest band at slow_fast_passives reaches 2.4059 GHz, 5.9 MHz short of the 2.40 GHz limit
+  (2.387 GHz before the clamps and the AC-coupled buffers). Which of the two moved it was not
+  analysed. The fixed capacitors sit in the drawn core and are resized with the tuning array.
+- The top of the span at fast_slow_passives is 2.489 GHz, inside the limit and short of the
+  2.53 GHz aim.
 - The bias rows under mismatch are held to 10% about the typical corner's current, so they miss at
   the crossings by design, where the current itself moves. They are sign-off rows at typical only.
 
 Earlier runs
 ------------
+
+The run on bd352b8 (clamp shift fixed at about 0.16 V above vdd) gave 239.0 mV of swing at
+fast_slow_passives, 362.6 mV at slow_hot_low and 373.2 mV at fast_hot_low, all below the 400 mV
+limit, ``amp_ok`` with the cores off in 7 of 100 samples, 1.596 V at slow_fast_passives, 1.32 V,
+-40 C, and a ``stress`` run at slow_hot_low that did not settle (design failures, swing lost at the
+hot crossings with the clamps, and detector asserted on unbiased buffers).
 
 Rows of ``tune``, ``pd`` and ``bias``, and the ``core`` block bench, before the clamps (sources of 4bbb481 and earlier):
 

@@ -259,11 +259,26 @@ Bench mixer that never switched
 Swing lost at the hot crossings with the clamps
    ``make crossings`` on bd352b8 gave 239.0 mV of buffer swing at fast MOS with slow passives,
    362.6 mV at slow MOS, 1.08 V, 85 C and 373.2 mV at fast MOS, 1.08 V, 85 C, all in band code 3 at
-   vtune 0.2 V, against 408.4, 475 and 463 mV before the clamps. At 85 C the clamps' exponential
-   onset is softer, so they load the lossiest setting well below their threshold, and at 1.08 V the
-   threshold, which follows vdd, clamps where the supply leaves room. The cold end leaves no margin
-   to raise the threshold (1.596 V at slow MOS, fast passives, 1.32 V, -40 C). Not mended: it needs a
-   threshold that rises with temperature or with falling vdd, or a regulated centre tap.
+   vtune 0.2 V, against 408.4, 475 and 463 mV before the clamps. A hand run of the first crossing's
+   deck showed the tank held to 137 mV peak differential with its node peaking 0.06 V above vdd,
+   against 384 mV and a 1.516 V peak with the clamps taken out. The lowest band has the least
+   current to spare, and at 85 C the clamps' onset is soft enough to take it well below their
+   threshold. A longer shift resistor alone gave 372, 417 and 447 mV there for 1.563, 1.576 and
+   1.587 V at fast_hot, and the cold end had no margin to give. The shift current now comes from
+   the beta multiplier and the shift resistor is rsil, so the shift grows from about 0.13 V at
+   -40 C to 0.27 V at 85 C. Hand runs of the crossing decks gave 455.7 mV at fast MOS with slow
+   passives, 507.2 and 467.6 mV at the two 1.08 V, 85 C crossings, 1.585 V at fast_hot and 1.584 V
+   at slow MOS, fast passives, 1.32 V, -40 C (was 1.596 V).
+
+Detector asserted on unbiased buffers
+   At slow MOS, 1.08 V, 85 C the bias comes up about 50 ns after ``bias_en``, and the buffer input
+   gates then charge through their 40 um rppd for another 15 to 20 ns. The detector was alive as soon
+   as ``vb_det`` rose, while the buffer outputs still sat at vdd. Its threshold sits a seventh of
+   the buffer's load drop above their common mode, so with no drop it had no offset and mismatch
+   alone decided: ``amp_ok`` rose for about 6 ns with the cores off in 6 of 20 samples of
+   ``detector_margin`` (``make crossings`` on bd352b8, 4 of 8 in ``signoff sim`` with the new clamp).
+   ``alive`` now follows the bias through an RC of about 35 ns (rhigh and cap_cmim), and all 8
+   samples stay low, the least margin 204.9 mV.
 
 Phase error with the AC-coupled buffers
    The worst of 20 samples in ``quad`` rose from 0.64 to 2.19 deg (CI run of bd352b8) while the tank

@@ -123,7 +123,7 @@ Xbuf_q qp qn lo_qp lo_qn vb_buf vdd 0 lo_buffer
 Xclamp ip in qp qn core_en vb_det vb_ptat vdd 0 amplitude_clamp
 Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
 Rmid mid mid_src 2k
-Vmid mid_src 0 0.3
+Vmid mid_src 0 {{baseband}}
 Cw_ip ip 0 {wire}
 Cw_in in 0 {wire}
 Cw_qp qp 0 {wire}

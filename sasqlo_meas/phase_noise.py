@@ -219,7 +219,7 @@ Cw_qn qn 0 {loads['qn']}
 * MIXER LOAD
 Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
 Rmid mid mid_src 2k noisy=0
-Vmid mid_src 0 0.3
+Vmid mid_src 0 {{baseband}}
 
 * SUPPLY AND STATIC PINS
 Vdd vdd_src 0 {{vdd}}
