@@ -6,8 +6,8 @@ microcontroller, on IHP SG13G2 with 1.2 V sg13_lv devices. Two NMOS cross-couple
 one rotation through coupling transistors stacked in series with their switch pairs. Each core has
 a switched-bias tail, whose two devices are gated by the two tank outputs through cap_cmim
 dividers. A tuning array of accumulation varactors and a 2-bit cap_cmim bank sets the frequency.
-A pmos clamp on each tank node holds its peak 0.16 V above vdd, so that no device passes the kit's
-1.6 V rating up to 1.32 V. rppd-loaded buffers with AC-coupled inputs drive the four LO outputs
+A pmos clamp on each tank node holds its peak 0.13 V (at -40 C) to 0.27 V (at 85 C) above vdd, so
+that no device passes the kit's 1.6 V rating up to 1.32 V. rppd-loaded buffers with AC-coupled inputs drive the four LO outputs
 into a passive mixer. An amplitude detector tells the sequencer when both phases run. The sequencer on the 32 MHz reference brings up the bias and then
 the cores from power-down, and raises ``ready`` about 0.31 us after the release.
 
@@ -99,7 +99,7 @@ corners do not reach are recorded in the crossings note.
 Results
 -------
 
-Every figure below comes from the CI run of commit bd352b8 (``bash .ci/run`` in a clean clone). The analog rows simulate the whole macro with
+Every figure below comes from the CI run of commit 36f54ef (``bash .ci/run`` in a clean clone). The analog rows simulate the whole macro with
 ``qvco_core`` from its drawn and extracted layout and the other blocks from their schematics.
 "Extracted" in the source column means that, "model" means the Verilog-A model, and "gates"
 means the sequencer's routed netlist.
@@ -115,21 +115,21 @@ means the sequencer's routed netlist.
      - Source
    * - Lower edge of the tuning span
      - at most 2.40 GHz
-     - 2.213 GHz
+     - 2.209 GHz
      - 2.215 GHz
-     - 2.227 GHz
+     - 2.224 GHz
      - extracted
    * - Upper edge of the tuning span
      - at least 2.48 GHz
-     - 2.631 GHz
-     - 2.559 GHz
-     - 2.700 GHz
+     - 2.624 GHz
+     - 2.560 GHz
+     - 2.687 GHz
      - extracted
    * - LO swing, worst band and tuning
      - at least 400 mV
-     - 534.2 mV
-     - 582.1 mV
-     - 479.2 mV
+     - 577.2 mV
+     - 577.7 mV
+     - 572.9 mV
      - extracted
    * - Wake-up, release to settled LO with ready
      - at most 1.0 us
@@ -147,33 +147,33 @@ means the sequencer's routed netlist.
      - at most 2 uA
      - not run (fast_hot row)
      - not run (fast_hot row)
-     - 0.360 uA
+     - 0.591 uA
      - extracted
    * - Bias start-up
      - at most 100 ns
      - 38.2 ns
-     - 63.1 ns
+     - 63.2 ns
      - 26.9 ns
      - extracted
    * - Model against transistors, worst frequency error
      - at most 1%
-     - 0.24%
+     - 0.20%
      - 0.02%
-     - 0.43%
+     - 0.47%
      - model and extracted
    * - Phase noise at 1 MHz, Leeson estimate from .noise
      - at most -112 dBc/Hz (stretch)
-     - -108.4 dBc/Hz
-     - -109.7 dBc/Hz
-     - -106.9 dBc/Hz
+     - -109.4 dBc/Hz
+     - -109.6 dBc/Hz
+     - -108.8 dBc/Hz
      - extracted, estimate
 
 The phase-noise figure is a Leeson estimate from the tank's loaded Q, the swing and the device
 noise of a .noise run at the balanced operating point, because ngspice has no periodic noise
 analysis. It misses the stretch aim at every corner. The tank clamps hold the swing lower than
-before (0.48 V peak differential at band code 0 at typical), which cost about 3.5 dB against the
--111.9 dBc/Hz of the unclamped design at typical, and the estimate does not count the clamps' own
-loss at the peaks. About 7 dB of it is the devices' own flicker corner, which probably overstates
+before, which cost about 2.5 dB against the -111.9 dBc/Hz of the unclamped design at typical, and
+the estimate does not count the clamps' own loss at the peaks. It does not yet count the
+narrowband FM that the tail current and the bias lines put on the carrier. About 7 dB of it is the devices' own flicker corner, which probably overstates
 what reaches the carrier.
 
 At typical alone:
@@ -187,15 +187,15 @@ At typical alone:
      - Source
    * - Quadrature phase error, worst of 20 mismatch samples
      - at most 3 deg
-     - 2.19 deg
+     - 2.02 deg
      - extracted
    * - Active current
      - at most 12 mA
-     - 11.12 mA
+     - 11.32 mA
      - extracted
    * - Nominal frequency, band code 2, vtune 0.6 V
      - 2.40 to 2.48 GHz
-     - 2.429 GHz
+     - 2.421 GHz
      - extracted
    * - Sequencer bench failures, reset unknowns
      - 0, 0
@@ -213,8 +213,8 @@ At typical alone:
 Current
 -------
 
-At typical with both cores running (``quad``, CI run of bd352b8), the macro draws 11.12 mA from
-vdd, and 10.84 to 11.43 mA over the 20 mismatch samples of the same run. The clamps pour the cores'
+At typical with both cores running (``quad``, CI run of 36f54ef), the macro draws 11.32 mA from
+vdd, and 10.99 to 11.76 mA over the 20 mismatch samples of the same run. The clamps pour the cores'
 excess current into vdd, so clamping saves no current.
 
 .. list-table::
@@ -223,28 +223,31 @@ excess current into vdd, so clamping saves no current.
    * - Condition
      - Current
    * - typical (tt, 1.2 V, 25 C)
-     - 11.12 mA
+     - 11.32 mA
    * - slow_cold (ss, 1.08 V, -40 C)
-     - 10.07 mA
+     - 10.07 mA (bd352b8)
    * - fast_hot (ff, 1.32 V, 85 C)
-     - 12.02 mA
+     - 12.02 mA (bd352b8)
    * - ff, 1.32 V, -40 C, the largest over the specification's range
-     - 12.94 mA
+     - 13.08 mA
 
-The last three come from ``signoff sim quad --samples 0`` on bd352b8, outside CI. The 12 mA
-limit is stated at typical, where the margin is 0.88 mA. In power-down the macro draws 0.360 uA at
-fast_hot (CI run of bd352b8).
+The last three come from ``signoff sim quad --samples 0`` outside CI, on bd352b8 for slow_cold and
+fast_hot and on add70d8 for ff, 1.32 V, -40 C. The 12 mA limit is stated at typical, where the
+margin is 0.68 mA. In power-down the macro draws 0.591 uA at fast_hot (CI run of 36f54ef),
+against 0.360 uA before the clamp took its shift current from the beta multiplier (bd352b8).
 
 Device ratings
 --------------
 
 The tank centre taps sit at vdd, so each tank node would peak at vdd plus half the differential
-swing. A pmos clamp on each node conducts into vdd once the node passes vdd by 0.16 V, set by a
-replica at the clamp's threshold current density and a shift across rppd. The clamp gate is held
+swing. A pmos clamp on each node conducts into vdd once the node passes vdd by a shift, set by a
+replica at the clamp's threshold current density and the beta multiplier's current across rsil.
+Both rise with temperature, so the shift grows from about 0.13 V at -40 C, where the tank has the
+most current to spare, to 0.27 V at 85 C, where the lowest band has the least. The clamp gate is held
 at vdd until ``core_en`` so that the clamps do not load the tank while it grows from its seed.
 The largest terminal voltage of the sg13_lv devices on and around the tanks, from power-on to
-steady state at band code 0 and vtune 1.0 V (``stress``, CI run of bd352b8), is 1.537 V at
-fast_hot and 1.566 to 1.567 V at 1.32 V and -40 C at each corner's process, and the kit's own
+steady state at band code 0 and vtune 1.0 V (``stress``, CI run of 36f54ef), is 1.585 V at
+fast_hot and 1.554 to 1.561 V at 1.32 V and -40 C at each corner's process, and the kit's own
 check prints no excess. The LO common mode is 0.71 V at typical (0.61 V at slow_cold, 0.83 V at
 fast_hot; ``buffer`` at 0.32 V tank swing, outside CI), and the bench mixer's baseband sits at
 0.3 V.

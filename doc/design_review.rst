@@ -189,16 +189,17 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        all pass it.
      - serious
      - ``amplitude_clamp`` holds every tank node below 1.6 V with a pmos clamp to vdd whose
-       threshold sits a fixed 0.16 V above vdd (design failures, tank nodes past the kit's rating).
+       threshold sits about 0.13 V above vdd at -40 C and 0.27 V at 85 C (design failures, tank
+       nodes past the kit's rating, and swing lost at the hot crossings with the clamps).
        The buffer inputs are AC-coupled with their own gate bias, and the bank inverters take
        their high level from ``vb``, so the off bank nodes sit at the core bias. The falling edge
        of ``bias_en_b`` drove the start-up sense node of ``bias_gen`` 0.33 V below ground at
        1.32 V, which the same bench found, and a 13.5 fF capacitor now holds it.
      - ``stress`` (rows terminal_volts at every corner, terminal_volts_cold_high at 1.32 V and
-       -40 C, terminal_excess for the kit's own printout). CI run of bd352b8: 1.537 V at fast_hot, 1.566 to
-       1.567 V at 1.32 V and -40 C, no excess printed. ``make crossings`` on bd352b8: at most
-       1.596 V (slow process, fast passives, 1.32 V, -40 C). The clamps cost swing at the hot
-       crossings (Crossings note, pending list)
+       -40 C, terminal_excess for the kit's own printout). CI run of 36f54ef: 1.585 V at fast_hot, 1.554 to
+       1.561 V at 1.32 V and -40 C, no excess printed. Crossing benches on add70d8: at most
+       1.584 V (slow process, fast passives, 1.32 V, -40 C), and the swing at least 455.7 mV at
+       every crossing (Crossings note)
    * - 19
      - With ``pd`` high and ``clk_ref`` running the routed sequencer draws about 20 uA, which
        ``pd`` leaves out.
@@ -220,8 +221,8 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        the gate current at 0.22 V peak about the 0.71 V LO common mode. The buffer inputs are
        AC-coupled, biased from their own replica, and the buffer gain makes up the smaller tank.
      - ``mixer_gate`` (typical, outside CI); ``tune`` and ``quad`` on that load, rows swing
-       (479.2 mV worst, fast_hot) and phase_error (2.19 deg worst of 20 samples), CI run of
-       bd352b8. The swing misses at three crossings (Crossings note)
+       (572.9 mV worst, fast_hot) and phase_error (2.02 deg worst of 20 samples), CI run of
+       36f54ef. The swing is at least 455.7 mV at every crossing (Crossings note, add70d8)
    * - 22
      - ``ready`` is counted in reference cycles, so a late ``amp_ok`` does not show until it loses
        a whole cycle.
@@ -233,8 +234,8 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        -40 C.
      - minor
      - The datasheet gives the largest current over the range beside the typical row.
-     - ``quad`` at ff, 1.32 V, -40 C: 12.94 mA (``signoff sim`` on bd352b8, outside CI), beside
-       11.12 mA at typical (row active_current, CI run of bd352b8) in the datasheet
+     - ``quad`` at ff, 1.32 V, -40 C: 13.08 mA (``signoff sim`` on add70d8, outside CI), beside
+       11.32 mA at typical (row active_current, CI run of 36f54ef) in the datasheet
    * - 24
      - The phase-noise estimate rests on one tank's Q, the devices' own flicker corner and a
        balanced operating point, and says nothing of the switched-bias tail.

@@ -5,8 +5,8 @@ microcontroller, on IHP SG13G2 with 1.2 V sg13_lv devices. Two NMOS cross-couple
 rotation through coupling transistors stacked in series with their switch pairs, so the coupling draws
 no current of its own. Each core has a switched-bias tail: two tail devices whose gates follow the two
 tank outputs through cap_cmim dividers, so each conducts on alternate half cycles. The tank centre
-taps sit at vdd, so a pmos clamp on each tank node holds its peak 0.16 V above vdd and every device
-inside the kit's 1.6 V rating up to 1.32 V. A sequencer on the 32 MHz reference brings the bias and
+taps sit at vdd, so a pmos clamp on each tank node holds its peak between about 0.13 V above vdd at
+-40 C and 0.27 V at 85 C, and every device inside the kit's 1.6 V rating up to 1.32 V. A sequencer on the 32 MHz reference brings the bias and
 then the cores up from power-down and raises `ready` once an amplitude detector sees both phases, in
 well under 1 us.
 
@@ -18,7 +18,7 @@ well under 1 us.
   │ tune_array I   lc_core I + quad_coupling I (gates qp,qn)│
   │ tune_array Q   lc_core Q + quad_coupling Q (gates in,ip)│
   └──┬──────────────┬─────────────────────────┬────────────┘
- vtune, band[1:0]   vb_core, core_en           ip,in / qp,qn ──► [amplitude_clamp] (vb_det, core_en)
+ vtune, band[1:0]   vb_core, core_en           ip,in / qp,qn ──► [amplitude_clamp] (vb_det, vbn, core_en)
                     │                           │
  bias_en ──► [bias_gen] ─ vb_buf ─► [lo_buffer I] ─► lo_ip,lo_in ─► mixer
                     │          └──► [lo_buffer Q] ─► lo_qp,lo_qn ─► mixer
@@ -41,7 +41,7 @@ dummies, its four coupling feeds on equal shielded lines, and each core's tails 
 between its halves. Its inner nets (switch sources, tails, tail gates, bank nodes and inverter
 outputs) carry labels named by their schematic path, so the `stress` bench reads them on the
 extraction. Its figures come from `signoff run signoff/qvco_core.toml` in the CI run of commit
-bd352b8 (SIGNOFF PASS), and the tank capacitances from `tools/tank_caps.py` on that extraction:
+36f54ef (SIGNOFF PASS, the layout unchanged since bd352b8), and the tank capacitances from `tools/tank_caps.py` on that extraction:
 
 | Figure | Value |
 |---|---|
@@ -51,48 +51,49 @@ bd352b8 (SIGNOFF PASS), and the tank capacitances from `tools/tank_caps.py` on t
 | I against Q, p against n | 0.34 fF, 0.36 fF |
 | Planted faults | the open switch gate jumper (lvs) and the swapped Q coupling (core_quadrature) are both caught |
 
-Figures of the whole macro, from the CI run of commit bd352b8 (`bash .ci/run` in a clean clone
+Figures of the whole macro, from the CI run of commit 36f54ef (`bash .ci/run` in a clean clone
 with an empty HOME). "Worst" is over the corners or samples that the row covers. The source is the
 extracted core.
 
 | Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
-| tuning_low | at most 2.40 GHz | 2.227 GHz (fast_hot) | 2.213 to 2.227 | `tune`, all corners |
-| tuning_high | at least 2.48 GHz | 2.559 GHz (slow_cold) | 2.559 to 2.700 | `tune`, all corners |
-| swing | at least 400 mV | 479.2 mV (fast_hot) | 479.2 to 582.1 | `tune`, all corners |
+| tuning_low | at most 2.40 GHz | 2.224 GHz (fast_hot) | 2.209 to 2.224 | `tune`, all corners |
+| tuning_high | at least 2.48 GHz | 2.560 GHz (slow_cold) | 2.560 to 2.687 | `tune`, all corners |
+| swing | at least 400 mV | 572.9 mV (fast_hot) | 572.9 to 577.7 | `tune`, all corners |
 | wakeup | at most 1.0 us | 0.313 us | 0.3126 to 0.3127 | `wake`, all corners |
-| phase_error | at most 3 deg | 2.19 deg | 0.10 to 2.19 over 20 samples | `quad`, typical |
-| active_current | at most 12 mA | 11.12 mA | | `quad`, typical |
-| powerdown_current | at most 2 uA | 0.36 uA | | `pd`, fast_hot |
+| phase_error | at most 3 deg | 2.02 deg | 0.04 to 2.02 over 20 samples | `quad`, typical |
+| active_current | at most 12 mA | 11.32 mA | | `quad`, typical |
+| powerdown_current | at most 2 uA | 0.59 uA | | `pd`, fast_hot |
 | function | 80 to 100 deg | 89.97 deg | 89.97 to 89.97 | `wake`, all corners |
-| function_typical | 2.40 to 2.48 GHz | 2.429 GHz | | `wake`, typical |
-| bias_startup | at most 100 ns | 63.1 ns (slow_cold) | 26.9 to 63.1 | `bias`, all corners |
-| model_frequency (model against extracted macro) | at most 1% | 0.43% (fast_hot) | 0.02 to 0.43 | `model`, all corners |
+| function_typical | 2.40 to 2.48 GHz | 2.421 GHz | | `wake`, typical |
+| bias_startup | at most 100 ns | 63.2 ns (slow_cold) | 26.9 to 63.2 | `bias`, all corners |
+| model_frequency (model against extracted macro) | at most 1% | 0.47% (fast_hot) | 0.02 to 0.47 | `model`, all corners |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | `logic` |
 | flow_routed, flow_setup, flow_hold | 0 violations, at least 0 ns | 0, 29.54 and 0.126 ns | | `flow` |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -106.9 dBc/Hz (fast_hot), not met | -109.7 to -106.9 | `pn`, all corners |
-| terminal_volts (largest sg13_lv terminal pair) | at most 1.6 V | 1.537 V (fast_hot) | 1.295 to 1.537 | `stress`, all corners |
-| terminal_volts_cold_high (1.32 V, -40 C) | at most 1.6 V | 1.567 V (typical process) | 1.566 to 1.567 | `stress` |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -108.8 dBc/Hz (fast_hot), not met | -109.6 to -108.8 | `pn`, all corners |
+| terminal_volts (largest sg13_lv terminal pair) | at most 1.6 V | 1.585 V (fast_hot) | 1.292 to 1.585 | `stress`, all corners |
+| terminal_volts_cold_high (1.32 V, -40 C) | at most 1.6 V | 1.561 V (slow_cold process) | 1.554 to 1.561 | `stress` |
 | terminal_excess (kit's own printout) | 0 lines | 0 | | `stress`, all corners |
 | rotation_q_inverted, _early, _late | 80 to 100 deg | 90.02 deg | 90.00 to 90.02 | `rotation`, all corners |
 | wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.943 mV (fast_hot) | 0.943 to 0.982 | `seed`, all corners |
-| detector_assert_mismatch | at least 0 mV | 94.3 mV | 94.3 to 131.4 over 20 samples | `detector_margin`, typical |
-| detector_off_mismatch | at least 0 mV | 188.6 mV | 188.6 to 225.7 over 20 samples | `detector_margin`, typical |
+| detector_assert_mismatch | at least 0 mV | 94.2 mV | 94.2 to 131.6 over 20 samples | `detector_margin`, typical |
+| detector_off_mismatch | at least 0 mV | 188.4 mV | 188.4 to 225.8 over 20 samples | `detector_margin`, typical |
 | bias_buffer_mismatch | 2.28 to 2.79 mA | 2.319 mA | 2.319 to 2.686 | `bias_currents`, typical |
 | bias_core_mismatch | 2.34 to 2.86 mA | 2.724 mA | 2.532 to 2.724 | `bias_currents`, typical |
 | wake_seed_floor (both tanks) | at least 0.5 mV | 2.58 mV (slow_cold) | 2.58 to 3.82 | `wake`, all corners |
 | wake_seed_floor_i, _q | at least 0.5 mV | 0.944 mV (I, slow_cold) | 0.944 to 4.96 | `wake`, all corners |
 | rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.635 mV (late, slow_cold) | 0.635 to 2.75 | `rotation`, all corners |
-| rotation_seed_floor_i_inverted | at least 0.5 mV | 0.353 mV at fast_hot, not met (out of reach) | 0.353 to 2.57 | `rotation`, all corners |
-| other single-tank seed floors of `rotation` | at least 0.5 mV | 0.514 mV (I, early, fast_hot) | 0.514 to 4.18 | `rotation`, all corners |
+| rotation_seed_floor_i_inverted | at least 0.5 mV | 0.346 mV at fast_hot, not met (out of reach) | 0.346 to 2.57 | `rotation`, all corners |
+| other single-tank seed floors of `rotation` | at least 0.5 mV | 0.507 mV (I, early, fast_hot) | 0.507 to 4.18 | `rotation`, all corners |
 
 That run ended SIGNOFF OPEN for `sasqlo`: rotation_seed_floor_i_inverted is its only failure, on
 `signoff/pending` and carrying `out_of_reach` with three recorded attempts (`doc/attempts/`).
-Every planted fault was caught. The benches summed to 120.4 CPU-minutes (`tools/bench_times.py`
-in the CI log), and the run took 23.8 minutes on 8 cores.
+Every planted fault was caught. The benches summed to 139.4 CPU-minutes (`tools/bench_times.py`
+in the CI log), and the run took 27.0 minutes on 8 cores, which two other simulation jobs shared.
 
 The phase error rose from 0.64 to 2.19 deg with the AC-coupled buffers and the clamped tank
-(tank phase error at most 0.67 deg in the same samples), inside the limit and past the 1.5 deg
+(CI run of bd352b8, tank phase error at most 0.67 deg in the same samples), and reads 2.02 deg in the
+CI run of 36f54ef, inside the limit and past the 1.5 deg
 design aim. Runs with larger load resistors, a larger input pair, no neutralising capacitors and
 a larger gate-bias replica moved single samples by up to 1.2 deg either way and did not find one
 dominant device (`signoff sim quad` with 8 samples, outside CI).
@@ -101,14 +102,14 @@ Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Largest active current over the range | 12.94 mA at ff, 1.32 V, -40 C (12.02 mA at fast_hot, 10.07 mA at slow_cold) | `signoff sim quad --samples 0` on bd352b8, outside CI |
-| Active current over 20 mismatch samples at typical | 10.84 to 11.43 mA | `quad`, CI run of bd352b8 |
+| Largest active current over the range | 13.08 mA at ff, 1.32 V, -40 C, past the 12 mA that the specification states at typical | `signoff sim quad --samples 0` on add70d8, outside CI |
+| Active current over 20 mismatch samples at typical | 10.99 to 11.76 mA | `quad`, CI run of 36f54ef |
 | LO common mode at 0.32 V tank swing | 0.712 V typical, 0.615 V slow_cold, 0.827 V fast_hot | `buffer`, `signoff sim` on bd352b8, outside CI |
 | Mixer baseband level and gate capacitance | 0.3 V, 101.7 fF at 0.22 V peak about 0.71 V | `mixer_gate`, typical, outside CI |
 | Phase error per percent of extra capacitance on the I tank | the lead moves by 0.415 deg per percent | `make skew`, typical, extracted core, sources of 4bbb481 (not run again) |
-| Crossings | swing 239.0 mV at fast MOS with slow passives and below 400 mV at the two 85 C, 1.08 V crossings; tuning_low 2.4046 GHz at slow MOS with fast passives; amp_ok with the cores off in 7 of 100 samples; largest terminal voltage 1.596 V | `make crossings` benches on bd352b8 (Crossings note) |
+| Crossings | swing at least 455.7 mV; tuning_low 2.4059 GHz at slow MOS with fast passives, not met; detector right in all 100 samples; largest terminal voltage 1.584 V | `make crossings` benches on add70d8 (Crossings note) |
 
-The nominal setting, band code 2 at vtune 0.6 V, runs at 2.43 GHz at typical (2.4285 GHz in `quad`, CI run of bd352b8). The fixed
+The nominal setting, band code 2 at vtune 0.6 V, runs at 2.42 GHz at typical (2.4205 GHz in `wake`, CI run of 36f54ef). The fixed
 capacitors were enlarged so that the lowest band reaches 2.40 GHz with slow MOS and fast passives,
 which moved it from 2.44 GHz.
 
