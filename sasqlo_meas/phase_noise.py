@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,9 @@ MIN_SWING = 0.1                   # V, below this the core did not start
 FLOOR_BAND = (90e6, 1.1e9)
 FLOOR_FLATNESS = 1.25             # largest over smallest density in FLOOR_BAND
 FLICKER_LIMIT = 10e6
+PROBE_BAND = (100e3, 10e6)        # Hz, .noise sweep of the frequency-setting nodes
+MIN_SHIFT = 2e-7                  # relative frequency change that a push must make to be read
+HOLD_FARADS = 1.0
 MAX_OFFSET = 1e-3                 # V across the tank at the noise operating point
 MIN_CORE_CURRENT = 1e-3           # A drawn by the cores at the noise operating point
 FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|no simulations run"
@@ -47,10 +51,10 @@ def kelvin(temp_c):
 
 
 # LEESON
-# The figure is a Leeson estimate from .noise at the balanced operating point, not a periodic
-# noise analysis, which ngspice lacks. It misses the switching of the pair, which lowers its
-# noise, and the tail noise that the switching folds onto the carrier. The flicker corner is
-# the devices' own, taken as the corner of the phase noise.
+# The Leeson part comes from .noise at the balanced operating point, not from a periodic noise
+# analysis, which ngspice lacks. It misses the switching of the pair, which lowers its noise,
+# and the tail noise that the switching folds onto the carrier. The flicker corner is the
+# devices' own, taken as the corner of the phase noise.
 def tank_noise(resistance, temp_c):
     """Differential noise current density of the tank's parallel loss, A^2/Hz."""
     return 4 * BOLTZMANN * kelvin(temp_c) / resistance
@@ -77,6 +81,66 @@ def leeson_dbc_hz(offset, carrier, loaded_q, resistance, swing, factor, corner, 
     white = 2 * factor * BOLTZMANN * kelvin(temp_c) / power
     shaping = 1 + (carrier / (2 * loaded_q * offset)) ** 2
     return 10 * math.log10(white * shaping * (1 + corner / offset))
+
+
+# FREQUENCY-SETTING NODES
+# Noise on these nodes is common-mode at the balanced operating point, so the Leeson part does
+# not see it. Each part adds K^2 S / (2 fm^2) as narrowband FM, with K the pushing from a
+# transient pair and S the .noise density at the same operating point. A line is stepped by a
+# series source at its qvco_core pin, so its pushing is per volt. A current goes into internal
+# nodes and its noise is read at the tank centre taps, which carry the core current.
+@dataclass(frozen=True)
+class Push:
+    name: str
+    kind: str                     # "line" or "current"
+    target: tuple                 # the net at the qvco_core pin, or the nodes that take the current
+    step: float                   # V or A
+    probe: str                    # node whose .noise density is S
+    hold: tuple = ()              # lines held at their DC level while S is read
+
+
+# The tail parts are read with vb_core held, so that its noise counts once, in its own term.
+FM_TERMS = {
+    "vb_core": (Push("vb_core", "line", ("vb_core",), 5e-3, "vb_core_load"),),
+    "tail": (Push("tail_i", "current", ("xcore.taili",), 20e-6, "core_current_i", ("vb_core",)),
+             Push("tail_q", "current", ("xcore.tailq",), 20e-6, "core_current_q", ("vb_core",))),
+    "vtune": (Push("vtune", "line", ("vtune",), 5e-3, "vtune_load"),),
+}
+
+
+def all_pushes():
+    return [push for parts in FM_TERMS.values() for push in parts]
+
+
+def pushing(push, base_freq, pushed_freq):
+    """Frequency change per volt or ampere of the step, Hz/V or Hz/A."""
+    base_freq = finite_positive("frequency before the step", base_freq)
+    pushed_freq = finite_positive(f"frequency after the {push.name} step", pushed_freq)
+    shift = pushed_freq - base_freq
+    if abs(shift) < MIN_SHIFT * base_freq:
+        raise MeasurementError(f"the {push.name} step moved the frequency by {shift:.3g} Hz, "
+                               "below what the records resolve")
+    return shift / push.step
+
+
+def fm_dbc_hz(pushing_per_unit, density, offset):
+    """L(offset) = K^2 S / (2 offset^2) for a density S in unit^2/Hz on a node pushing K Hz/unit."""
+    try:
+        pushing_per_unit = float(pushing_per_unit)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"pushing is not a number: {pushing_per_unit!r}") from None
+    if not math.isfinite(pushing_per_unit) or pushing_per_unit == 0:
+        raise MeasurementError(f"pushing out of range: {pushing_per_unit}")
+    density = finite_positive("noise density", density)
+    offset = finite_positive("offset", offset)
+    return 10 * math.log10(pushing_per_unit ** 2 * density / (2 * offset ** 2))
+
+
+def power_sum_dbc(levels):
+    levels = [float(level) for level in levels]
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise MeasurementError(f"cannot add phase-noise levels {levels}")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
 
 
 # SPECTRUM REDUCTION
@@ -143,6 +207,14 @@ def flicker_corner(freq, density, floor, white, limit=FLICKER_LIMIT):
     return float(freq[top] * (freq[top + 1] / freq[top]) ** share)
 
 
+def density_at(freq, density, offset):
+    """Density at offset, interpolated on log-log axes."""
+    freq, density = _curve(freq, density, "probe spectrum")
+    if not freq[0] <= offset <= freq[-1]:
+        raise MeasurementError(f"probe spectrum: {offset:g} Hz lies outside {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.exp(np.interp(math.log(offset), np.log(freq), np.log(density))))
+
+
 # FILES
 def read_column(path, scale, name):
     data = read_waveforms(path, scale=scale)
@@ -157,6 +229,11 @@ def read_tank(path):
 
 def read_spectrum(path):
     freq, root_density = read_column(path, "frequency", "inoise_spectrum")
+    return freq, root_density ** 2
+
+
+def read_probe(path):
+    freq, root_density = read_column(path, "frequency", "onoise_spectrum")
     return freq, root_density ** 2
 
 
@@ -196,18 +273,49 @@ def wire_loads():
 
 
 # DECKS
+def split_lines(text, pushes):
+    """Give each pushed line a series source at its qvco_core pin and a hold capacitor there."""
+    nets = sorted({net for push in pushes if push.kind == "line" for net in push.target})
+    unheld = {net for push in pushes for net in push.hold} - set(nets)
+    if unheld:
+        raise MeasurementError(f"held nets {sorted(unheld)} are not pushed lines")
+    found = re.search(r"^Xcore\s.*\sqvco_core\s*$", text, re.M)
+    if not found:
+        raise MeasurementError("the deck has no qvco_core instance Xcore")
+    instance = found.group(0)
+    for net in nets:
+        if not re.search(rf"\s{net}\s", instance):
+            raise MeasurementError(f"Xcore has no pin on {net}")
+        instance = re.sub(rf"(?<=\s){net}(?=\s)", f"{net}_load", instance)
+    parts = ["* FREQUENCY-SETTING NODES"]
+    parts += [f".param push_{push.name}=0" for push in pushes]
+    parts += [f".param hold_{net}=0" for net in nets]
+    for push in pushes:
+        if push.kind == "line":
+            (net,) = push.target
+            parts.append(f"Vpush_{push.name} {net}_load {net} dc {{push_{push.name}}}")
+        elif push.kind == "current":
+            parts += [f"Ipush_{push.name}_{index} 0 {node} dc {{push_{push.name}}}"
+                      for index, node in enumerate(push.target)]
+        else:
+            raise MeasurementError(f"{push.name}: unknown kind {push.kind!r}")
+    parts += [f"Chold_{net} {net}_load 0 {{hold_{net}}}" for net in nets]
+    return text.replace(found.group(0), instance) + "\n".join(parts) + "\n"
+
+
 def circuit(core_on, inductor="tank_inductor"):
-    # Bench resistors are noiseless, so .noise holds only the macro's own devices and tank.
+    # Bench resistors are noiseless, so .noise holds only the macro's own devices and tank, and
+    # the tuning source's resistance, which gives the vtune term.
     loads = wire_loads()
-    return f""".include {os.environ['SIGNOFF_HEADER']}
+    text = f""".include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/benches/mixer_load.sp
 
 * MACRO PARTS
 Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen
 Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd 0 qvco_core
-Xind_i ip in vdd {inductor}
-Xind_q qp qn vdd {inductor}
+Xind_i ip in tap_i {inductor}
+Xind_q qp qn tap_q {inductor}
 Xbuf_i ip in lo_ip lo_in vb_buf vdd 0 lo_buffer
 Xbuf_q qp qn lo_qp lo_qn vb_buf vdd 0 lo_buffer
 Xclamp ip in qp qn core_en vb_det vb_ptat vdd 0 amplitude_clamp
@@ -215,6 +323,12 @@ Cw_ip ip 0 {loads['ip']}
 Cw_in in 0 {loads['in']}
 Cw_qp qp 0 {loads['qp']}
 Cw_qn qn 0 {loads['qn']}
+
+* CORE CURRENT SENSE
+Vtap_i vdd tap_i 0
+Vtap_q vdd tap_q 0
+Hcurrent_i core_current_i 0 Vtap_i 1
+Hcurrent_q core_current_q 0 Vtap_q 1
 
 * MIXER LOAD
 Xmix lo_ip lo_in lo_qp lo_qn mid 0 mixer_load
@@ -229,7 +343,7 @@ Rbias_en bias_en_src bias_en 1k noisy=0
 Vcore_en core_en_src 0 {{vdd*{core_on}}}
 Rcore_en core_en_src core_en 1k noisy=0
 Vtune tune_src 0 {NOMINAL_TUNE}
-Rtune tune_src vtune 1k noisy=0
+Rtune tune_src vtune 1k
 Vband0 band0_src 0 {{vdd*{NOMINAL_CODE % 2}}}
 Rband0 band0_src band0 1k noisy=0
 Vband1 band1_src 0 {{vdd*{NOMINAL_CODE // 2}}}
@@ -238,6 +352,7 @@ Rband1 band1_src band1 1k noisy=0
 * TANK PROBE
 Iac in ip dc 0 ac 1
 """
+    return split_lines(text, all_pushes())
 
 
 def tank_deck():
@@ -259,9 +374,22 @@ wrdata tank.dat zdiff
 """
 
 
-def running_deck():
+def pushing_deck(pushes):
+    # Each pushed run holds its step from the operating point on, and is read over the same
+    # window as the run without it. A step in mid-run would have to wait out the tail gate
+    # feeds, which are far slower than the records.
     half = SEED_VOLTS / 2
-    return f"""qvco_core running from the seed, for swing and frequency
+    runs = []
+    for push in [None, *pushes]:
+        name = push.name if push else "base"
+        if push:
+            runs += [f"alterparam push_{push.name}={push.step:g}", "reset"]
+        runs += ["save ip in", f"tran 5p {TRAN_STOP:g} 0 5p",
+                 f"wrdata push_{name}.dat v(ip) v(in)", "destroy all"]
+        if push:
+            runs.append(f"alterparam push_{push.name}=0")
+    steps = "\n".join(runs)
+    return f"""qvco_core running from the seed, with each frequency-setting node pushed in turn
 {circuit(1)}
 .ic v(ip)={{vdd+{half}}} v(in)={{vdd-{half}}} v(qp)={{vdd+{half}}} v(qn)={{vdd-{half}}}
 .control
@@ -269,16 +397,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save ip in
-tran 5p {TRAN_STOP:g} 0 5p
-wrdata running.dat v(ip) v(in)
+{steps}
 .endc
 .end
 """
 
 
-def noise_deck():
+def noise_deck(pushes):
     quiet = quiet_inductor((ROOT / "circuits/tank_inductor.sp").read_text())
+    probes = []
+    for push in pushes:
+        if push.hold:
+            probes += [f"alterparam hold_{net}={HOLD_FARADS:g}" for net in push.hold] + ["reset"]
+        probes += [f"noise v({push.probe}) Iac dec 10 {PROBE_BAND[0]:g} {PROBE_BAND[1]:g}",
+                   "setplot noise1", f"wrdata noise_{push.name}.dat onoise_spectrum", "destroy all"]
+        if push.hold:
+            probes += [f"alterparam hold_{net}=0" for net in push.hold] + ["reset"]
+    steps = "\n".join(probes)
     # KLU breaks .noise, so the deck names the Sparse solver. The inductor's own loss is
     # noiseless here, because it enters the estimate through the tank resistance instead.
     return f"""I tank noise at the running operating point before oscillation
@@ -298,6 +433,8 @@ echo "offset_mv = $&offset"
 noise v(ip,in) Iac dec 10 1k 1.1g
 setplot noise1
 wrdata noise.dat inoise_spectrum
+destroy all
+{steps}
 .endc
 .end
 """
@@ -321,13 +458,20 @@ def read_running(path):
     time, positive, negative = time[window], wave["v(ip)"][window], wave["v(in)"][window]
     swing = amplitude(time, positive, negative)
     if swing < MIN_SWING:
-        raise MeasurementError(f"tank swing {swing * 1e3:.3g} mV, the core did not start")
+        raise MeasurementError(f"{path.name}: tank swing {swing * 1e3:.3g} mV, the core did not start")
     _, peaks = envelope(time, positive - negative, level=0.0)
     third = max(len(peaks) // 3, 1)
     change = abs(peaks[-third:].mean() - peaks[:third].mean()) / peaks.mean()
     if change > SETTLED:
-        raise MeasurementError(f"tank swing changes by {100 * change:.3g}% over the last {TRAN_WINDOW * 1e9:g} ns")
+        raise MeasurementError(f"{path.name}: tank swing changes by {100 * change:.3g}% "
+                               f"over the last {TRAN_WINDOW * 1e9:g} ns")
     return dict(swing=swing, freq=frequency(time, positive - negative))
+
+
+def unit_names(push):
+    if push.kind == "line":
+        return (f"push_{push.name}_mhz_per_v", 1e-6), (f"noise_{push.name}_nv_rthz", 1e9)
+    return (f"push_{push.name}_mhz_per_ma", 1e-9), (f"noise_{push.name}_pa_rthz", 1e12)
 
 
 # BENCH
@@ -335,14 +479,18 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         temp_c = float(os.environ["SIGNOFF_TEMP"])
+        pushes = all_pushes()
 
         off = figures(run_deck(folder, "tank", tank_deck()))
         tank = tank_q(*read_tank(folder / "tank.dat"))
 
-        run_deck(folder, "running", running_deck())
-        running = read_running(folder / "running.dat")
+        run_deck(folder, "pushing", pushing_deck(pushes))
+        running = read_running(folder / "push_base.dat")
+        shifts = {push.name: pushing(push, running["freq"],
+                                     read_running(folder / f"push_{push.name}.dat")["freq"])
+                  for push in pushes}
 
-        on = figures(run_deck(folder, "noise", noise_deck()))
+        on = figures(run_deck(folder, "noise", noise_deck(pushes)))
         if abs(on["offset_mv"]) > MAX_OFFSET * 1e3:
             raise MeasurementError(f"noise operating point is not balanced ({on['offset_mv']:.3g} mV)")
         if on["idd_ma"] - off["idd_ma"] < MIN_CORE_CURRENT * 1e3:
@@ -355,14 +503,30 @@ def main():
         factor = noise_factor(floor, tank["resistance"], temp_c)
         white = factor * tank_noise(tank["resistance"], temp_c)
         corner = flicker_corner(freq, density, floor, white)
+        leeson = leeson_dbc_hz(OFFSET, running["freq"], tank["q"], tank["resistance"],
+                               running["swing"], factor, corner, temp_c)
 
-        estimate = leeson_dbc_hz(OFFSET, running["freq"], tank["q"], tank["resistance"],
-                                 running["swing"], factor, corner, temp_c)
+        densities = {push.name: density_at(*read_probe(folder / f"noise_{push.name}.dat"), OFFSET)
+                     for push in pushes}
+        terms = {term: power_sum_dbc([fm_dbc_hz(shifts[push.name], densities[push.name], OFFSET)
+                                      for push in parts])
+                 for term, parts in FM_TERMS.items()}
+        fm_total = power_sum_dbc(terms.values())
+        estimate = power_sum_dbc([leeson, fm_total])
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"pn: {error}", file=sys.stderr)
         return 1
 
     emit("leeson_dbc_hz", estimate)
+    emit("leeson_part_dbc_hz", leeson)
+    for term, level in terms.items():
+        emit(f"fm_{term}_dbc_hz", level)
+    emit("fm_total_dbc_hz", fm_total)
+    emit("fm_below_leeson_db", leeson - fm_total)
+    for push in pushes:
+        (push_name, push_scale), (noise_name, noise_scale) = unit_names(push)
+        emit(push_name, shifts[push.name] * push_scale)
+        emit(noise_name, math.sqrt(densities[push.name]) * noise_scale)
     emit("loaded_q", tank["q"])
     emit("tank_ohm", tank["resistance"])
     emit("tank_ghz", tank["freq"] / 1e9)
