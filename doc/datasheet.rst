@@ -161,19 +161,24 @@ means the sequencer's routed netlist.
      - 0.02%
      - 0.47%
      - model and extracted
-   * - Phase noise at 1 MHz, Leeson estimate from .noise
+   * - Phase noise at 1 MHz, Leeson part plus narrowband FM (CI run of 33ac41a)
      - at most -112 dBc/Hz (stretch)
-     - -109.4 dBc/Hz
-     - -109.6 dBc/Hz
-     - -108.8 dBc/Hz
+     - -99.5 dBc/Hz
+     - -100.3 dBc/Hz
+     - -98.7 dBc/Hz
      - extracted, estimate
 
 The phase-noise figure is a Leeson estimate from the tank's loaded Q, the swing and the device
 noise of a .noise run at the balanced operating point, because ngspice has no periodic noise
 analysis. It misses the stretch aim at every corner. The tank clamps hold the swing lower than
 before, which cost about 2.5 dB against the -111.9 dBc/Hz of the unclamped design at typical, and
-the estimate does not count the clamps' own loss at the peaks. It does not yet count the
-narrowband FM that the tail current and the bias lines put on the carrier. About 7 dB of it is the devices' own flicker corner, which probably overstates
+the estimate does not count the clamps' own loss at the peaks. The estimate adds, in power, the
+narrowband FM of each node that sets the frequency, L = K^2 S / (2 fm^2), from the node's pushing
+measured by a small step and its .noise density at 1 MHz. At typical the Leeson part is
+-109.4 dBc/Hz, the core bias line -100.2 dBc/Hz (its flicker, 38.9 nV/rtHz, times 354 MHz/V),
+the two tail currents -112.4 dBc/Hz and vtune through its 1 kohm source -124.4 dBc/Hz
+(``signoff sim pn`` on 33ac41a). The core bias line is not yet quieted, and the estimate leaves
+out the buffers, the clamps and the supply. About 7 dB of it is the devices' own flicker corner, which probably overstates
 what reaches the carrier.
 
 At typical alone:

@@ -240,14 +240,17 @@ A clamp on the tank nodes was added to the architecture for finding 18.
      - The phase-noise estimate rests on one tank's Q, the devices' own flicker corner and a
        balanced operating point, and says nothing of the switched-bias tail.
      - minor
-     - Not built yet: the narrowband-FM terms of finding 25 beside the Leeson part.
-     - open (pending: phase_noise_fm_terms); row phase_noise (stretch) as it stands
+     - ``pn`` adds to the Leeson part the narrowband FM of the core bias line, each tail current
+       and vtune, each from its measured pushing and noise density, and prints every part.
+     - row phase_noise (stretch), CI run of 33ac41a: -99.5 dBc/Hz at typical, Leeson part
+       -109.4; the varactor bias terms wait for the varactor lines (pending: supply_pushing)
    * - 25
      - Tail-current noise is common mode at the balanced point, so the Leeson part cannot see it,
        yet it moves the frequency (about -106 dBc/Hz at 1 MHz from the core bias line).
      - serious
-     - Not built yet: the FM terms and a quieter core bias line.
-     - open (pending: phase_noise_fm_terms)
+     - The FM terms are counted (finding 24). The quieter core bias line is not built.
+     - ``pn``: the core bias line gives -100.2 dBc/Hz at typical (``signoff sim pn`` on 33ac41a),
+       open (pending: core_bias_quieting)
 
 On the ruling on the two single-tank seed floors, ``rotation_seed_floor_i_inverted`` and
 ``rotation_seed_floor_q_late`` carry ``out_of_reach`` with the three recorded attempts (design

@@ -70,7 +70,7 @@ extracted core.
 | model_frequency (model against extracted macro) | at most 1% | 0.47% (fast_hot) | 0.02 to 0.47 | `model`, all corners |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | `logic` |
 | flow_routed, flow_setup, flow_hold | 0 violations, at least 0 ns | 0, 29.54 and 0.126 ns | | `flow` |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -108.8 dBc/Hz (fast_hot), not met | -109.6 to -108.8 | `pn`, all corners |
+| phase_noise (stretch, Leeson part plus narrowband FM, CI run of 33ac41a) | at most -112 dBc/Hz | -98.7 dBc/Hz (fast_hot), not met | -100.3 to -98.7 (Leeson part -109.6 to -108.8) | `pn`, all corners |
 | terminal_volts (largest sg13_lv terminal pair) | at most 1.6 V | 1.585 V (fast_hot) | 1.292 to 1.585 | `stress`, all corners |
 | terminal_volts_cold_high (1.32 V, -40 C) | at most 1.6 V | 1.561 V (slow_cold process) | 1.554 to 1.561 | `stress` |
 | terminal_excess (kit's own printout) | 0 lines | 0 | | `stress`, all corners |
