@@ -227,13 +227,8 @@ def read_tank(path):
     return read_column(path, "frequency", "zdiff")
 
 
-def read_spectrum(path):
-    freq, root_density = read_column(path, "frequency", "inoise_spectrum")
-    return freq, root_density ** 2
-
-
-def read_probe(path):
-    freq, root_density = read_column(path, "frequency", "onoise_spectrum")
+def read_spectrum(path, column="inoise_spectrum"):
+    freq, root_density = read_column(path, "frequency", column)
     return freq, root_density ** 2
 
 
@@ -506,7 +501,7 @@ def main():
         leeson = leeson_dbc_hz(OFFSET, running["freq"], tank["q"], tank["resistance"],
                                running["swing"], factor, corner, temp_c)
 
-        densities = {push.name: density_at(*read_probe(folder / f"noise_{push.name}.dat"), OFFSET)
+        densities = {push.name: density_at(*read_spectrum(folder / f"noise_{push.name}.dat", "onoise_spectrum"), OFFSET)
                      for push in pushes}
         terms = {term: power_sum_dbc([fm_dbc_hz(shifts[push.name], densities[push.name], OFFSET)
                                       for push in parts])

@@ -97,20 +97,20 @@ def test_every_term_names_its_parts_once():
 # PROBE SPECTRUM
 def test_density_at_a_sweep_point_and_between():
     # 1e-16 + 1e-10/f V^2/Hz, so 2e-16 at 1 MHz
-    freq, density = phase_noise.read_probe(CASES / "phase_noise_probe_good.txt")
+    freq, density = phase_noise.read_spectrum(CASES / "phase_noise_probe_good.txt", "onoise_spectrum")
     assert phase_noise.density_at(freq, density, 1e6) == pytest.approx(2e-16, rel=1e-6)
     assert phase_noise.density_at(freq, density, 1.1e6) == pytest.approx(1e-16 + 1e-10 / 1.1e6, rel=5e-3)
 
 
 def test_density_at_refuses_an_offset_outside_the_sweep():
-    freq, density = phase_noise.read_probe(CASES / "phase_noise_probe_good.txt")
+    freq, density = phase_noise.read_spectrum(CASES / "phase_noise_probe_good.txt", "onoise_spectrum")
     with pytest.raises(MeasurementError):
         phase_noise.density_at(freq, density, 20e6)
 
 
 def test_probe_reader_refuses_another_column():
     with pytest.raises(MeasurementError):
-        phase_noise.read_probe(CASES / "phase_noise_spectrum_good.txt")
+        phase_noise.read_spectrum(CASES / "phase_noise_spectrum_good.txt", "onoise_spectrum")
 
 
 # RUNNING RECORDS
