@@ -5,9 +5,9 @@ Bias generator start-up from power-down and on supply ramps
 Vdd_edge vdd_edge 0 {vdd}
 Ven_edge en_edge_src 0 pulse(0 {vdd} 20n 100p 100p 2u 4u)
 Ren_edge en_edge_src en_edge 1k
-Xbias_edge en_edge core_edge buf_edge det_edge ptat_edge vdd_edge 0 bias_gen
+Xbias_edge en_edge core_edge buf_edge det_edge ptat_edge var_low_edge var_high_edge vdd_edge 0 bias_gen
 Vload_edge vdd_edge vdd_load_edge 0
-Xcore_edge core_edge vdd_load_edge core_cores
+Xcore_edge core_edge var_low_edge var_high_edge vdd_load_edge core_cores
 Xbuf_i_edge vdd_load_edge vdd_load_edge lo_ip lo_in buf_edge vdd_load_edge 0 lo_buffer
 Xbuf_q_edge vdd_load_edge vdd_load_edge lo_qp lo_qn buf_edge vdd_load_edge 0 lo_buffer
 Xdet_edge lo_ip lo_in lo_qp lo_qn det_edge amp_ok vdd_load_edge 0 amp_detector
@@ -16,20 +16,20 @@ Xok ok_buf amp_ok vdd_load_edge 0 sg13g2_buf_1
 * SUPPLY RAMP WITH BIAS_EN HIGH
 Vdd_on vdd_on 0 pwl(0 0 1u {vdd})
 Ren_on vdd_on en_on 1k
-Xbias_on en_on core_on buf_on det_on ptat_on vdd_on 0 bias_gen
-Xcore_on core_on vdd_on core_cores
+Xbias_on en_on core_on buf_on det_on ptat_on var_low_on var_high_on vdd_on 0 bias_gen
+Xcore_on core_on var_low_on var_high_on vdd_on core_cores
 
 * SUPPLY RAMP WITH BIAS_EN LOW
 Vdd_off vdd_off 0 pwl(0 0 1u {vdd})
 Ren_off en_off 0 1k
-Xbias_off en_off core_off buf_off det_off ptat_off vdd_off 0 bias_gen
-Xcore_off core_off vdd_off core_cores
+Xbias_off en_off core_off buf_off det_off ptat_off var_low_off var_high_off vdd_off 0 bias_gen
+Xcore_off core_off var_low_off var_high_off vdd_off core_cores
 
 * CORE LOAD
 * Both cores with their tanks. core_en stays low while the bias settles, as the sequencer holds it,
 * so vb_core charges the tail gates through their feeds with the footers off.
-.subckt core_cores vb vdd
-Xqvco ip in qp qn vdd 0 0 vb 0 vdd 0 qvco_core
+.subckt core_cores vb vbvar_low vbvar_high vdd
+Xqvco ip in qp qn vdd 0 0 vb vbvar_low vbvar_high 0 vdd 0 qvco_core
 Xind_i ip in vdd tank_inductor
 Xind_q qp qn vdd tank_inductor
 .ends core_cores
@@ -45,7 +45,7 @@ Vrs rs_top 0 0.1
 XRs_copy rs_top 0 0 rppd w=1u l=9.7u b=0
 
 .control
-save xbias_edge.gate_ref xbias_edge.ref_low xbias_edge.src xbias_edge.src_low xbias_on.src xbias_on.src_low xbias_off.src xbias_off.src_low i(vdd_edge) i(vload_edge) i(vdd_on) i(vdd_off) i(vrs) core_edge buf_edge det_edge core_on
+save xbias_edge.gate_ref xbias_edge.ref_low xbias_edge.src xbias_edge.src_low xbias_on.src xbias_on.src_low xbias_off.src xbias_off.src_low i(vdd_edge) i(vload_edge) i(vdd_on) i(vdd_off) i(vrs) core_edge buf_edge det_edge core_on var_low_edge var_high_edge var_low_off var_high_off
 tran 0.1n 1.7u
 let rs = -0.1/i(vrs)[0]
 
@@ -81,6 +81,22 @@ echo "ref_settle_ns = $&ref_settle"
 if ref_settle > settle
   let settle = ref_settle
 end
+
+* The varactor lines set the frequency, so the generator is not up before they are.
+meas tran var_low_v avg v(var_low_edge) from=1.1u to=1.3u
+meas tran var_high_v avg v(var_high_edge) from=1.1u to=1.3u
+let var_low_out = (abs(v(var_low_edge)/var_low_v - 1) gt 0.02)*time*(time lt 1.35e-6)
+let var_high_out = (abs(v(var_high_edge)/var_high_v - 1) gt 0.02)*time*(time lt 1.35e-6)
+let var_low_settle = (vecmax(var_low_out) - t_edge)*1e9
+let var_high_settle = (vecmax(var_high_out) - t_edge)*1e9
+echo "var_low_settle_ns = $&var_low_settle"
+echo "var_high_settle_ns = $&var_high_settle"
+if var_low_settle > settle
+  let settle = var_low_settle
+end
+if var_high_settle > settle
+  let settle = var_high_settle
+end
 echo "settle_ns = $&settle"
 echo "iref_ua = $&iref"
 
@@ -109,6 +125,20 @@ let buf_settle_ns = (vecmax(buf_out) - t_edge)*1e9
 echo "core_settle_ns = $&core_settle_ns"
 echo "buf_settle_ns = $&buf_settle_ns"
 
+* varactor lines in power-down and after a ramp with bias_en low
+meas tran var_low_pd avg v(var_low_edge) from=5n to=19n
+meas tran var_high_pd avg v(var_high_edge) from=5n to=19n
+meas tran var_low_ramp_off avg v(var_low_off) from=1.1u to=1.3u
+meas tran var_high_ramp_off avg v(var_high_off) from=1.1u to=1.3u
+let var_low_mv = var_low_v*1e3
+let var_high_mv = var_high_v*1e3
+let var_pd_mv = max(abs(var_low_pd), abs(var_high_pd))*1e3
+let var_ramp_off_mv = max(abs(var_low_ramp_off), abs(var_high_ramp_off))*1e3
+echo "var_low_mv = $&var_low_mv"
+echo "var_high_mv = $&var_high_mv"
+echo "var_pd_mv = $&var_pd_mv"
+echo "var_ramp_off_mv = $&var_ramp_off_mv"
+
 * supply ramps
 let rs_off = v(xbias_off.src) - v(xbias_off.src_low)
 meas tran src_off avg rs_off from=1.1u to=1.3u
@@ -130,6 +160,6 @@ let loop_step_mv = (step_after - step_before) * 1e3
 let loop_peak_ratio = (step_peak - step_before) / (step_after - step_before)
 echo "loop_step_mv = $&loop_step_mv"
 echo "loop_peak_ratio = $&loop_peak_ratio"
-wrdata bias_edge.txt rs_edge v(core_edge) v(buf_edge) v(det_edge)
+wrdata bias_edge.txt rs_edge v(core_edge) v(buf_edge) v(det_edge) v(var_low_edge) v(var_high_edge)
 .endc
 .end

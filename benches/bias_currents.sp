@@ -5,11 +5,11 @@ Bias line currents at their loads, from the operating point with the bias enable
 Vdd vdd 0 {vdd}
 Ren vdd bias_en 1k
 Vsense_bias vdd vdd_bias 0
-Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd_bias 0 bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vbvar_low vbvar_high vdd_bias 0 bias_gen
 
 * CORES
 * Enabled and balanced, so each tail carries its zero-swing current.
-Xqvco ip in qp qn vdd 0 0 vb_core vdd vdd 0 qvco_core
+Xqvco ip in qp qn vdd 0 0 vb_core vbvar_low vbvar_high vdd vdd 0 qvco_core
 Xind_i ip in centre_i tank_inductor
 Xind_q qp qn centre_q tank_inductor
 Vsense_core_i vdd centre_i 0

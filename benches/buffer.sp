@@ -9,7 +9,7 @@ Vsense_i vdd vdd_i 0
 Vsense_q vdd vdd_q 0
 Ren en_src bias_en 1k
 Ven en_src 0 {vdd}
-Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vbvar_low vbvar_high vdd 0 bias_gen
 Cwire_core vb_core 0 50f
 
 * TANK SOURCES

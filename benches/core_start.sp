@@ -4,7 +4,7 @@ qvco_core oscillation at the nominal setting with tank inductors, LO buffer load
 .csparam tstop={tstop}
 
 * CORE AND TANKS
-Xcore ip in qp qn vtune band0 band1 vb core_en vdd 0 qvco_core
+Xcore ip in qp qn vtune band0 band1 vb vbvar_low vbvar_high core_en vdd 0 qvco_core
 XLI ip in vdd tank_inductor
 XLQ qp qn vdd tank_inductor
 
@@ -21,6 +21,8 @@ Rtune tune_source vtune 1k
 * BIAS STAND-IN
 Ibias vload vb 50u
 XMbias vb vb 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+Vbvar_low vbvar_low 0 0.25
+Vbvar_high vbvar_high 0 0.43
 
 * LO BUFFER INPUTS
 XMload_ip vload ip lo_source 0 sg13_lv_nmos w=8u l=0.13u ng=4

@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Vsense_det vdd vdd_det 0
 Ven en_src 0 pulse(0 {vdd} 20n 100p 100p 2u 4u)
 Ren en_src bias_en 1k
-Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vbvar_low vbvar_high vdd 0 bias_gen
 Cwire_core vb_core 0 50f
 
 * TANK SOURCES

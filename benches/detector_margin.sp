@@ -9,7 +9,7 @@ Amplitude detector margins with the cores off and at the lowest tank swing
 Vdd vdd 0 {vdd}
 Ven en_src 0 pulse(0 {vdd} 5n 100p 100p 1u 2u)
 Ren en_src bias_en 1k
-Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vbvar_low vbvar_high vdd 0 bias_gen
 Cwire_core vb_core 0 50f
 
 * TANK SOURCES

@@ -37,8 +37,10 @@ save vdd vtune band0 band1 core_en lo_ip lo_in lo_qp lo_qn
 + xdut.xcore.xcoreq.gate_p xdut.xcore.xcoreq.gate_n xdut.xcore.xcoreq.foot
 + xdut.xcore.xtunei.sw0_p xdut.xcore.xtunei.sw0_n xdut.xcore.xtunei.sw1_p xdut.xcore.xtunei.sw1_n
 + xdut.xcore.xtunei.band0_b xdut.xcore.xtunei.band1_b
++ xdut.xcore.xtunei.gvar0_p xdut.xcore.xtunei.gvar0_n xdut.xcore.xtunei.gvar1_p xdut.xcore.xtunei.gvar1_n xdut.xcore.xtunei.gvar2_p xdut.xcore.xtunei.gvar2_n
 + xdut.xcore.xtuneq.sw0_p xdut.xcore.xtuneq.sw0_n xdut.xcore.xtuneq.sw1_p xdut.xcore.xtuneq.sw1_n
 + xdut.xcore.xtuneq.band0_b xdut.xcore.xtuneq.band1_b
++ xdut.xcore.xtuneq.gvar0_p xdut.xcore.xtuneq.gvar0_n xdut.xcore.xtuneq.gvar1_p xdut.xcore.xtuneq.gvar1_n xdut.xcore.xtuneq.gvar2_p xdut.xcore.xtuneq.gvar2_n
 + xdut.xbuf_i.gate_p xdut.xbuf_i.gate_n xdut.xbuf_i.common
 + xdut.xbuf_q.gate_p xdut.xbuf_q.gate_n xdut.xbuf_q.common
 + xdut.xclamp.gate
@@ -51,8 +53,10 @@ wrdata stress_run.dat v(vdd) v(vtune) v(band0) v(band1) v(core_en) v(lo_ip) v(lo
 + v(xdut.xcore.xcoreq.gate_p) v(xdut.xcore.xcoreq.gate_n) v(xdut.xcore.xcoreq.foot)
 + v(xdut.xcore.xtunei.sw0_p) v(xdut.xcore.xtunei.sw0_n) v(xdut.xcore.xtunei.sw1_p) v(xdut.xcore.xtunei.sw1_n)
 + v(xdut.xcore.xtunei.band0_b) v(xdut.xcore.xtunei.band1_b)
++ v(xdut.xcore.xtunei.gvar0_p) v(xdut.xcore.xtunei.gvar0_n) v(xdut.xcore.xtunei.gvar1_p) v(xdut.xcore.xtunei.gvar1_n) v(xdut.xcore.xtunei.gvar2_p) v(xdut.xcore.xtunei.gvar2_n)
 + v(xdut.xcore.xtuneq.sw0_p) v(xdut.xcore.xtuneq.sw0_n) v(xdut.xcore.xtuneq.sw1_p) v(xdut.xcore.xtuneq.sw1_n)
 + v(xdut.xcore.xtuneq.band0_b) v(xdut.xcore.xtuneq.band1_b)
++ v(xdut.xcore.xtuneq.gvar0_p) v(xdut.xcore.xtuneq.gvar0_n) v(xdut.xcore.xtuneq.gvar1_p) v(xdut.xcore.xtuneq.gvar1_n) v(xdut.xcore.xtuneq.gvar2_p) v(xdut.xcore.xtuneq.gvar2_n)
 + v(xdut.xbuf_i.gate_p) v(xdut.xbuf_i.gate_n) v(xdut.xbuf_i.common)
 + v(xdut.xbuf_q.gate_p) v(xdut.xbuf_q.gate_n) v(xdut.xbuf_q.common)
 + v(xdut.xclamp.gate)

@@ -1,4 +1,4 @@
-.subckt bias_gen bias_en vb_core vb_buf vb_det vbn vdd vss
+.subckt bias_gen bias_en vb_core vb_buf vb_det vbn vbvar_low vbvar_high vdd vss
 * vbn, the beta multiplier's diode, is a port: the amplitude clamp mirrors it for a current
 * that rises with temperature.
 
@@ -64,5 +64,24 @@ XMoff_fold fold bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
 XMoff_core vb_core bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
 XMoff_buf vb_buf bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
 XMoff_det vb_det bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
+
+* VARACTOR BIAS
+* Each line is the gate voltage of a wide diode, whose low impedance keeps it quiet at the
+* offsets where it sets the frequency. A line made as a current into rppd carried the
+* reference's noise times its own voltage, near 40 nV/rtHz at 1 MHz. The lines have a branch
+* each, so their noise is not shared, and the degeneration keeps part of the reference's noise
+* out of the diode currents.
+XMp_var_low vbvar_low vpr var_low_src vdd sg13_lv_pmos w=240u l=0.5u ng=60 ; about 140 uA, charges the gates within the start-up
+XRvar_low_src vdd var_low_src vss rppd w=2u l=4u b=0 ; degeneration
+XMvar_low vbvar_low vbvar_low vss vss sg13_lv_nmos w=320u l=1u ng=64 ; weak inversion
+XCvar_low vbvar_low vss cap_cmim w=12u l=12u ; returns the gates' residual swing
+
+XMp_var_high vbvar_high vpr var_high_src vdd sg13_lv_pmos w=200u l=0.5u ng=50 ; about 185 uA, the larger step
+XRvar_high_src vdd var_high_src vss rppd w=4u l=4u b=0 ; degeneration
+XMvar_high vbvar_high vbvar_high vss vss sg13_lv_nmos w=17u l=1u ng=3 ; moderate inversion, near flat over temperature
+XCvar_high vbvar_high vss cap_cmim w=12u l=12u ; as XCvar_low
+
+XMoff_var_low vbvar_low bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
+XMoff_var_high vbvar_high bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp
 
 .ends bias_gen

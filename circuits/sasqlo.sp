@@ -1,10 +1,10 @@
 .subckt sasqlo vdd vss vtune band0 band1 bias_en core_en lo_ip lo_in lo_qp lo_qn amp_ok
 
 * BIAS
-Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd vss bias_gen
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vbvar_low vbvar_high vdd vss bias_gen
 
 * QUADRATURE CORE AND TANK INDUCTORS
-Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd vss qvco_core
+Xcore ip in qp qn vtune band0 band1 vb_core vbvar_low vbvar_high core_en vdd vss qvco_core
 Xind_i ip in vdd tank_inductor
 Xind_q qp qn vdd tank_inductor
 

@@ -11,7 +11,7 @@ from .meter import MeasurementError, amplitude, envelope, frequency, lead_deg, r
 
 ROOT = Path(__file__).resolve().parent.parent
 L_TANK = 4.0e-9                  # differential, circuits/tank_inductor.sp
-FIT_FREQUENCY = 2.4e9
+FIT_FREQUENCY = 2.5e9          # ten cycles in 4 ns
 CV_VOLTS = [round(0.1 * step, 1) for step in range(1, 12)]
 CORE_POINTS = [(0, 0.2), (0, 0.6), (0, 1.0), (3, 0.2), (3, 0.6), (3, 1.0)]
 CHECK_POINTS = [(1, 0.4), (2, 0.8)]
@@ -48,24 +48,35 @@ def header(folder):
 
 
 # TUNING ARRAY
-def cv_deck(folder):
-    lines = ["tune_array differential capacitance against vtune and band", header(folder),
+def cv_deck(folder, swing):
+    """The array driven differentially at swing volts peak a side, capacitance from the fundamental.
+
+    The varactor gates are AC-coupled and swing with the tank, so the capacitance that sets the
+    frequency is the large-signal one, averaged over each cycle. A whole number of cycles in the
+    window lets the mean of i cos(wt) stand for the fundamental, and the window opens once the
+    gates' mean voltage has come back to its line through the bias resistors."""
+    cycles = 10
+    window = cycles / FIT_FREQUENCY
+    lines = ["tune_array differential capacitance against vtune and band, large signal", header(folder),
              ".param vt=0.6 b0=0 b1=0",
-             "Xarray outp outn vtune band0 band1 vb_core vdd 0 tune_array",
-             "Xbias vdd vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen",
+             "Xarray outp outn vtune band0 band1 vb_core vbvar_low vbvar_high vdd 0 tune_array",
+             "Xbias vdd vb_core vb_buf vb_det vb_ptat vbvar_low vbvar_high vdd 0 bias_gen",
              "Vdd vdd 0 {vdd}",
-             "Vp outp 0 dc {vdd} ac 0.5",
-             "Vn outn 0 dc {vdd} ac 0.5 180",
+             f"Vp outp 0 dc {{vdd}} sin({{vdd}} {swing:.6g} {FIT_FREQUENCY:g})",
+             f"Vn outn 0 dc {{vdd}} sin({{vdd}} {-swing:.6g} {FIT_FREQUENCY:g})",
              "Vt vtune 0 {vt}",
              "Vb0 band0 0 {b0*vdd}",
              "Vb1 band1 0 {b1*vdd}",
              ".control", "set num_threads=1"]
+    step = window / 400
     for code in range(4):
         lines.append(f"alterparam b0 = {code % 2}")
         lines.append(f"alterparam b1 = {code // 2}")
         for index, volts in enumerate(CV_VOLTS):
-            lines += [f"alterparam vt = {volts}", "reset", f"ac lin 1 {FIT_FREQUENCY:g} {FIT_FREQUENCY:g}",
-                      f"let c = abs(imag(i(vp))) / (2 * pi * {FIT_FREQUENCY:g})",
+            lines += [f"alterparam vt = {volts}", "reset",
+                      f"tran {step:.4g} {3 * window:.6g} {2 * window:.6g} {step:.4g}",
+                      "linearize i(vp)",
+                      f"let c = -mean(i(vp) * cos(2 * pi * {FIT_FREQUENCY:g} * time)) / (2 * pi * {FIT_FREQUENCY:g} * {swing:.6g})",
                       f'echo "c_{code}_{index} = $&c"', "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -114,8 +125,8 @@ def core_deck(folder, code, volts, record):
     wire = wire_load()
     return f"""qvco_core oscillating with its inductors, wire loads, LO buffers and bias
 {header(folder)}
-Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen
-Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd 0 qvco_core
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vbvar_low vbvar_high vdd 0 bias_gen
+Xcore ip in qp qn vtune band0 band1 vb_core vbvar_low vbvar_high core_en vdd 0 qvco_core
 Xind_i ip in vdd tank_inductor
 Xind_q qp qn vdd tank_inductor
 Xbuf_i ip in lo_ip lo_in vb_buf vdd 0 lo_buffer
@@ -271,8 +282,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        array, _ = array_fit(figures(run_deck(folder, "array", cv_deck(folder))), vdd)
-
         points, runs = [], []
         for code, volts in CORE_POINTS:
             record = f"core_b{code}_v{volts}.dat"
@@ -280,6 +289,10 @@ def main():
             run = read_run(folder / record, 25e-9)
             points.append((code, volts, run["frequency"]))
             runs.append(run)
+
+        # the array at the tanks' own mean swing, half the differential amplitude a side
+        swing = 0.5 * float(np.mean([run["tank_swing"] for run in runs]))
+        array, _ = array_fit(figures(run_deck(folder, "array", cv_deck(folder, swing))), vdd)
         parameters = dict(array, **core_fit(array, points, vdd))
         span_scale = parameters.pop("span_scale")
         parameters["swing"] = float(np.mean([run["swing"] for run in runs]))

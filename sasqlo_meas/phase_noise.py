@@ -307,8 +307,8 @@ def circuit(core_on, inductor="tank_inductor"):
 .include {ROOT}/benches/mixer_load.sp
 
 * MACRO PARTS
-Xbias bias_en vb_core vb_buf vb_det vb_ptat vdd 0 bias_gen
-Xcore ip in qp qn vtune band0 band1 vb_core core_en vdd 0 qvco_core
+Xbias bias_en vb_core vb_buf vb_det vb_ptat vbvar_low vbvar_high vdd 0 bias_gen
+Xcore ip in qp qn vtune band0 band1 vb_core vbvar_low vbvar_high core_en vdd 0 qvco_core
 Xind_i ip in tap_i {inductor}
 Xind_q qp qn tap_q {inductor}
 Xbuf_i ip in lo_ip lo_in vb_buf vdd 0 lo_buffer

@@ -21,6 +21,10 @@ STRESS_SPAN = 5e-9
 STRESS_GAP = 10e-9
 STRESS_SETTLED = 0.005  # relative change of the tank amplitude over STRESS_GAP
 STRESS_RUNNING_V = 0.2
+GAIN_POINTS = ("0.3", "0.45", "0.6", "0.75", "0.9")
+PUSHING_SIDES = ("low", "high")
+RUNNING_V = 0.1  # tank amplitude, peak differential
+SETTLED_DRIFT = 5e-5  # relative change of the frequency between the halves of a record
 
 # DEVICES UNDER STRESS
 # Drain, gate, source and bulk nets of each device, named as on the schematic. Node 0 is vss.
@@ -41,8 +45,14 @@ STRESS_DEVICES = {
     "xdut.xcore.xcoupleq.xmcp_p": ("xdut.xcore.spq", "xdut.in", "xdut.xcore.tailq", "0"),
     "xdut.xcore.xcoupleq.xmcp_n": ("xdut.xcore.snq", "xdut.ip", "xdut.xcore.tailq", "0"),
 
-    "xdut.xcore.xtunei.xmvar_p": ("vtune", "xdut.ip", "vtune", "vtune"),
-    "xdut.xcore.xtunei.xmvar_n": ("vtune", "xdut.in", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmvar0_p": ("vtune", "xdut.xcore.xtunei.gvar0_p", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmvar0_n": ("vtune", "xdut.xcore.xtunei.gvar0_n", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmvar1_p": ("vtune", "xdut.xcore.xtunei.gvar1_p", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmvar1_n": ("vtune", "xdut.xcore.xtunei.gvar1_n", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmvar2_p": ("vtune", "xdut.xcore.xtunei.gvar2_p", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmvar2_n": ("vtune", "xdut.xcore.xtunei.gvar2_n", "vtune", "vtune"),
+    "xdut.xcore.xtunei.xmpush_p": ("0", "xdut.ip", "0", "0"),
+    "xdut.xcore.xtunei.xmpush_n": ("0", "xdut.in", "0", "0"),
     "xdut.xcore.xtunei.xmb0": ("xdut.xcore.xtunei.sw0_p", "band0", "xdut.xcore.xtunei.sw0_n", "0"),
     "xdut.xcore.xtunei.xmb1": ("xdut.xcore.xtunei.sw1_p", "band1", "xdut.xcore.xtunei.sw1_n", "0"),
     "xdut.xcore.xtunei.xminv0_p": ("xdut.xcore.xtunei.band0_b", "band0", "xdut.vb_core", "vdd"),
@@ -50,8 +60,14 @@ STRESS_DEVICES = {
     "xdut.xcore.xtunei.xminv1_p": ("xdut.xcore.xtunei.band1_b", "band1", "xdut.vb_core", "vdd"),
     "xdut.xcore.xtunei.xminv1_n": ("xdut.xcore.xtunei.band1_b", "band1", "0", "0"),
 
-    "xdut.xcore.xtuneq.xmvar_p": ("vtune", "xdut.qp", "vtune", "vtune"),
-    "xdut.xcore.xtuneq.xmvar_n": ("vtune", "xdut.qn", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmvar0_p": ("vtune", "xdut.xcore.xtuneq.gvar0_p", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmvar0_n": ("vtune", "xdut.xcore.xtuneq.gvar0_n", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmvar1_p": ("vtune", "xdut.xcore.xtuneq.gvar1_p", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmvar1_n": ("vtune", "xdut.xcore.xtuneq.gvar1_n", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmvar2_p": ("vtune", "xdut.xcore.xtuneq.gvar2_p", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmvar2_n": ("vtune", "xdut.xcore.xtuneq.gvar2_n", "vtune", "vtune"),
+    "xdut.xcore.xtuneq.xmpush_p": ("0", "xdut.qp", "0", "0"),
+    "xdut.xcore.xtuneq.xmpush_n": ("0", "xdut.qn", "0", "0"),
     "xdut.xcore.xtuneq.xmb0": ("xdut.xcore.xtuneq.sw0_p", "band0", "xdut.xcore.xtuneq.sw0_n", "0"),
     "xdut.xcore.xtuneq.xmb1": ("xdut.xcore.xtuneq.sw1_p", "band1", "xdut.xcore.xtuneq.sw1_n", "0"),
     "xdut.xcore.xtuneq.xminv0_p": ("xdut.xcore.xtuneq.band0_b", "band0", "xdut.vb_core", "vdd"),
@@ -379,7 +395,64 @@ def kit_excess_lines(path):
     return count, rows
 
 
-BENCHES = {"tune": tune, "quad": quad, "rotation": rotation, "wake": wake, "stress": stress}
+# SHORT STEADY-STATE RECORDS
+def settled_frequency(path):
+    """Oscillation frequency of the I tank over a short record, which must be running and settled.
+
+    The frequencies of the record's two halves must agree within SETTLED_DRIFT."""
+    wave = read_waveforms(path)
+    time = wave["time"]
+    tank = np.subtract(*pair(wave, "xdut.ip", "xdut.in"))
+    swing = 0.5 * np.ptp(tank)
+    if swing < RUNNING_V:
+        raise MeasurementError(f"{path.name}: tank at {swing * 1e3:.4g} mV, so the core is not running")
+    first = time < 0.5 * (time[0] + time[-1])
+    early, late = frequency(time[first], tank[first]), frequency(time[~first], tank[~first])
+    whole = frequency(time, tank)
+    if abs(late - early) > SETTLED_DRIFT * whole:
+        raise MeasurementError(
+            f"{path.name}: the frequency moves from {early / 1e9:.6f} to {late / 1e9:.6f} GHz within the record")
+    return whole
+
+
+def pushing():
+    folder = run_folder()
+    supplies, frequencies = [], []
+    for side in PUSHING_SIDES:
+        path = folder / f"push_{side}.dat"
+        supplies.append(float(np.mean(read_waveforms(path)["v(vdd_logic)"])))
+        frequencies.append(settled_frequency(path))
+        emit(f"vdd_{side}_v", supplies[-1])
+        emit(f"freq_{side}_ghz", frequencies[-1] / 1e9)
+    if supplies[1] - supplies[0] < 0.01:
+        raise MeasurementError(f"the supplies {supplies[0]:.4g} and {supplies[1]:.4g} V are not apart")
+    slope = (frequencies[1] - frequencies[0]) / (supplies[1] - supplies[0]) / 1e6
+    emit("pushing_mhz_per_v", slope)
+    emit("pushing_magnitude_mhz_per_v", abs(slope))
+
+
+def tuning_gain():
+    folder = run_folder()
+    volts = np.array([float(point) for point in GAIN_POINTS])
+    ratios = []
+    for band in BANDS:
+        frequencies = []
+        for point in GAIN_POINTS:
+            frequencies.append(settled_frequency(folder / f"gain_b{band}_v{point}.dat"))
+            emit(f"freq_b{band}_v{point.replace('.', 'p')}_ghz", frequencies[-1] / 1e9)
+        gains = np.diff(frequencies) / np.diff(volts) / 1e6
+        if not (np.all(gains > 0) or np.all(gains < 0)):
+            raise MeasurementError(f"band {band} does not tune monotonically (gains {np.round(gains, 1)} MHz/V)")
+        magnitudes = np.abs(gains)
+        emit(f"gain_b{band}_min_mhz_per_v", magnitudes.min())
+        emit(f"gain_b{band}_max_mhz_per_v", magnitudes.max())
+        ratios.append(magnitudes.max() / magnitudes.min())
+        emit(f"gain_ratio_b{band}", ratios[-1])
+    emit("gain_ratio", worst(ratios, "max"))
+
+
+BENCHES = {"tune": tune, "quad": quad, "rotation": rotation, "wake": wake, "stress": stress, "pushing": pushing,
+           "tuning_gain": tuning_gain}
 
 
 def main(argv=None):

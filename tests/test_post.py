@@ -363,3 +363,80 @@ def test_stress_of_a_growing_or_cut_record_fails(tmp_path, monkeypatch, growth, 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         stress()
+
+
+# SUPPLY PUSHING
+def place_pushing(folder, low="push_low.txt", high="push_high.txt"):
+    for side, name in (("low", low), ("high", high)):
+        (folder / f"push_{side}.dat").write_text((CASES / name).read_text())
+
+
+def test_pushing_is_signed_and_its_magnitude_is_not(tmp_path, monkeypatch, capsys):
+    from sasqlo_meas.post import pushing
+    place_pushing(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    pushing()
+    result = figures(capsys.readouterr().out)
+    # 2.4400 GHz at 1.14 V and 2.4388 GHz at 1.26 V
+    assert result["pushing_mhz_per_v"] == pytest.approx(-10.0, abs=0.3)
+    assert result["pushing_magnitude_mhz_per_v"] == pytest.approx(10.0, abs=0.3)
+    assert result["vdd_high_v"] == pytest.approx(1.26)
+
+
+@pytest.mark.parametrize("high", ["push_drifting.txt", "push_stopped.txt", "push_low.txt", "missing.txt"])
+def test_pushing_of_a_drifting_stopped_equal_or_missing_record_fails(tmp_path, monkeypatch, high):
+    from sasqlo_meas.post import pushing
+    if high == "missing.txt":
+        place_pushing(tmp_path)
+        (tmp_path / "push_high.dat").unlink()
+    else:
+        place_pushing(tmp_path, high=high)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        pushing()
+
+
+# TUNING GAIN
+def write_gain_records(folder, frequency_ghz):
+    """One short record for each band and vtune point, from frequency_ghz(band, volts)."""
+    time = np.arange(0.0, 4e-9, 20e-12)
+    for band in range(4):
+        for point in ("0.3", "0.45", "0.6", "0.75", "0.9"):
+            tank = 0.25 * np.sin(2 * np.pi * frequency_ghz(band, float(point)) * 1e9 * time)
+            write_record(folder / f"gain_b{band}_v{point}.dat",
+                         {"v(xdut.ip)": 1.2 + tank, "v(xdut.in)": 1.2 - tank}, time)
+
+
+def test_tuning_gain_ratio_per_band_and_worst(tmp_path, monkeypatch, capsys):
+    from sasqlo_meas.post import tuning_gain
+    # Band 3 falls by 125, 175, 225 and 275 MHz/V over the four steps, the others by 150 MHz/V.
+    def curve(band, volts):
+        if band == 3:
+            return 2.35 - (100 * (volts - 0.3) + 500 / 3 * (volts - 0.3) ** 2) / 1e3
+        return 2.55 - 0.08 * band - 0.15 * (volts - 0.3)
+    write_gain_records(tmp_path, curve)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tuning_gain()
+    result = figures(capsys.readouterr().out)
+    assert result["gain_ratio_b0"] == pytest.approx(1.0, abs=0.01)
+    assert result["gain_b3_min_mhz_per_v"] == pytest.approx(125, rel=0.01)
+    assert result["gain_b3_max_mhz_per_v"] == pytest.approx(275, rel=0.01)
+    assert result["gain_ratio"] == pytest.approx(2.2, rel=0.02)
+    assert result["freq_b1_v0p6_ghz"] == pytest.approx(2.425, rel=1e-5)
+
+
+def test_tuning_gain_of_a_band_that_turns_back_fails(tmp_path, monkeypatch):
+    from sasqlo_meas.post import tuning_gain
+    write_gain_records(tmp_path, lambda band, volts: 2.4 + 0.1 * (volts - 0.6) ** 2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        tuning_gain()
+
+
+def test_tuning_gain_with_a_stopped_point_fails(tmp_path, monkeypatch):
+    from sasqlo_meas.post import tuning_gain
+    write_gain_records(tmp_path, lambda band, volts: 2.4 - 0.15 * volts)
+    (tmp_path / "gain_b2_v0.75.dat").write_text((CASES / "push_stopped.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        tuning_gain()
