@@ -17,10 +17,16 @@ set wr_vecnames
 option numdgt=15
 
 * SUPPLY POINTS
-* Five percent below and above the corner's own supply, which the logic supply carries exactly.
+* 60 mV below and above the corner's own supply, kept within the specification's 1.08 to 1.32 V.
 op
-let low = 0.95 * v(vdd_logic)
-let high = 1.05 * v(vdd_logic)
+let low = v(vdd_logic) - 0.06
+let high = v(vdd_logic) + 0.06
+if low < 1.08
+  let low = 1.08
+end
+if high > 1.32
+  let high = 1.32
+end
 set low_volts = "$&low"
 set high_volts = "$&high"
 destroy all

@@ -15,21 +15,21 @@ Xok amp_ok_buf amp_ok vdd_logic 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save xdut.ip xdut.in
 
-* The lines and the varactor gates settle to 1e-5 of the frequency by about 50 ns.
-foreach band 0 1 2 3
-  let bit0 = $band % 2
-  let bit1 = floor($band / 2)
-  alterparam band0_on = $&bit0
-  alterparam band1_on = $&bit1
-  foreach vt 0.3 0.45 0.6 0.75 0.9
-    alterparam tune_volts = $vt
-    reset
-    tran 5p 70n 50n 5p
-    wrdata gain_b{$band}_v{$vt}.dat v(xdut.ip) v(xdut.in)
-    destroy all
-  end
-end
+* SCHEDULE
+* One record steps vtune through 0.3, 0.45, 0.6, 0.75 and 0.9 V in each band in turn. A point
+* holds for 25 ns, the first of a band for 35 ns and the first of all for 45 ns, so that vtune
+* through its 1 kohm source and the varactor gates through their resistors settle before the
+* last 8 ns of each point, which the post-processing reads.
+op
+let high = v(vdd_logic)
+destroy all
+alter @vtune[pwl] = [ 0 0.3 45n 0.3 45.5n 0.45 70n 0.45 70.5n 0.6 95n 0.6 95.5n 0.75 120n 0.75 120.5n 0.9 145n 0.9 145.5n 0.3 180n 0.3 180.5n 0.45 205n 0.45 205.5n 0.6 230n 0.6 230.5n 0.75 255n 0.75 255.5n 0.9 280n 0.9 280.5n 0.3 315n 0.3 315.5n 0.45 340n 0.45 340.5n 0.6 365n 0.6 365.5n 0.75 390n 0.75 390.5n 0.9 415n 0.9 415.5n 0.3 450n 0.3 450.5n 0.45 475n 0.45 475.5n 0.6 500n 0.6 500.5n 0.75 525n 0.75 525.5n 0.9 550n 0.9 ]
+alter @vband0[pwl] = [ 0 0 145n 0 145.5n $&high 280n $&high 280.5n 0 415n 0 415.5n $&high 550n $&high ]
+alter @vband1[pwl] = [ 0 0 280n 0 280.5n $&high 550n $&high ]
+
+save xdut.ip xdut.in tune_src band0_src band1_src
+tran 5p 550n 0 5p
+wrdata gain_run.dat v(xdut.ip) v(xdut.in) v(tune_src) v(band0_src) v(band1_src)
 .endc
 .end

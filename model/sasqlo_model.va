@@ -14,7 +14,7 @@ module sasqlo_model(vtune, band0, band1, bias_en, core_en, vdd, vss, lo_ip, lo_i
     parameter real c_fixed = 210.7e-15 from (0:inf);      // differential, with the core's own
     parameter real c_bank0 = 75.1e-15 from [0:inf);
     parameter real c_bank1 = 151.2e-15 from [0:inf);
-    parameter real c_var_mid = 1006.4e-15 from [0:inf);   // varactor against vdd - vtune
+    parameter real c_var_mid = 1006.4e-15 from [0:inf);   // varactor sections against vtune
     parameter real c_var_span = 138.5e-15 from [0:inf);
     parameter real v_var_mid = 0.88;
     parameter real v_var_width = 0.29 from (0:inf);
@@ -45,7 +45,7 @@ module sasqlo_model(vtune, band0, band1, bias_en, core_en, vdd, vss, lo_ip, lo_i
 
         // FREQUENCY
         c_tank = c_fixed + b0 * c_bank0 + b1 * c_bank1
-            + c_var_mid + c_var_span * tanh((V(vdd, vtune) - v_var_mid) / v_var_width);
+            + c_var_mid + c_var_span * tanh((V(vtune, vss) - v_var_mid) / v_var_width);
         freq = coupling_factor / (2 * `M_PI * sqrt(l_tank * c_tank));
 
         // PHASE IN CYCLES

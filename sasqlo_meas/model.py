@@ -82,13 +82,13 @@ def cv_deck(folder, swing):
     return "\n".join(lines) + "\n"
 
 
-def fit_varactor(volts, capacitance, vdd):
-    """C = mid + span * tanh((vdd - vtune - centre) / width), linear in mid and span for each centre and width."""
-    x = vdd - np.asarray(volts, dtype=float)
+def fit_varactor(volts, capacitance):
+    """C = mid + span * tanh((vtune - centre) / width), linear in mid and span for each centre and width."""
+    x = np.asarray(volts, dtype=float)
     c = np.asarray(capacitance, dtype=float)
     best = None
     for centre in np.linspace(-0.4, 1.2, 161):
-        for width in np.linspace(0.05, 1.0, 96):
+        for width in np.linspace(0.05, 3.0, 119):
             basis = np.column_stack([np.ones_like(x), np.tanh((x - centre) / width)])
             coefficients, *_ = np.linalg.lstsq(basis, c, rcond=None)
             error = float(np.sum((basis @ coefficients - c) ** 2))
@@ -98,17 +98,17 @@ def fit_varactor(volts, capacitance, vdd):
     return dict(c_var_mid=mid, c_var_span=span, v_var_mid=centre, v_var_width=width)
 
 
-def array_fit(values, vdd):
+def array_fit(values):
     """Varactor curve from band code 0, and each bank step as the mean step over vtune."""
     table = np.array([[values[f"c_{code}_{index}"] for index in range(len(CV_VOLTS))] for code in range(4)])
-    fit = fit_varactor(CV_VOLTS, table[0], vdd)
+    fit = fit_varactor(CV_VOLTS, table[0])
     fit["c_bank0"] = float(np.mean(table[1] - table[0]))
     fit["c_bank1"] = float(np.mean(table[2] - table[0]))
     return fit, table
 
 
-def array_capacitance(fit, code, volts, vdd):
-    return (fit["c_var_mid"] + fit["c_var_span"] * np.tanh((vdd - volts - fit["v_var_mid"]) / fit["v_var_width"])
+def array_capacitance(fit, code, volts):
+    return (fit["c_var_mid"] + fit["c_var_span"] * np.tanh((volts - fit["v_var_mid"]) / fit["v_var_width"])
             + (code % 2) * fit["c_bank0"] + (code // 2) * fit["c_bank1"])
 
 
@@ -192,7 +192,7 @@ def growth_time(run):
     return float(times[grown[0]] / spread)
 
 
-def core_fit(array, points, vdd):
+def core_fit(array, points):
     """Oscillation over tank resonance, the core's own capacitance and the varactor's span under swing.
 
     With the varactor's span scaled by a factor s, 1/(L w^2) = (C_array + C_core)/k^2 is linear in
@@ -204,7 +204,7 @@ def core_fit(array, points, vdd):
     best = None
     for scale in np.linspace(0.5, 1.2, 141):
         scaled = dict(array, c_var_span=array["c_var_span"] * scale)
-        c_array = np.array([array_capacitance(scaled, code, volts, vdd) for code, volts, _ in points])
+        c_array = np.array([array_capacitance(scaled, code, volts) for code, volts, _ in points])
         basis = np.column_stack([c_array, np.ones_like(c_array)])
         coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
         error = float(np.sum((basis @ coefficients - y) ** 2))
@@ -217,8 +217,8 @@ def core_fit(array, points, vdd):
                 c_var_span=float(array["c_var_span"] * scale), span_scale=float(scale))
 
 
-def model_frequency(parameters, code, volts, vdd):
-    c_tank = parameters["c_fixed"] + array_capacitance(parameters, code, volts, vdd)
+def model_frequency(parameters, code, volts):
+    c_tank = parameters["c_fixed"] + array_capacitance(parameters, code, volts)
     return parameters["coupling_factor"] / (2 * np.pi * np.sqrt(L_TANK * c_tank))
 
 
@@ -292,8 +292,8 @@ def main():
 
         # the array at the tanks' own mean swing, half the differential amplitude a side
         swing = 0.5 * float(np.mean([run["tank_swing"] for run in runs]))
-        array, _ = array_fit(figures(run_deck(folder, "array", cv_deck(folder, swing))), vdd)
-        parameters = dict(array, **core_fit(array, points, vdd))
+        array, _ = array_fit(figures(run_deck(folder, "array", cv_deck(folder, swing))))
+        parameters = dict(array, **core_fit(array, points))
         span_scale = parameters.pop("span_scale")
         parameters["swing"] = float(np.mean([run["swing"] for run in runs]))
         parameters["quadrature_error_deg"] = float(np.mean([run["lead"] - 90.0 for run in runs]))

@@ -25,6 +25,7 @@ FLOOR_FLATNESS = 1.25             # largest over smallest density in FLOOR_BAND
 FLICKER_LIMIT = 10e6
 PROBE_BAND = (100e3, 10e6)        # Hz, .noise sweep of the frequency-setting nodes
 MIN_SHIFT = 2e-7                  # relative frequency change that a push must make to be read
+MIN_SENSED = 1e-3                 # V that a sensed push must move its node
 HOLD_FARADS = 1.0
 MAX_OFFSET = 1e-3                 # V across the tank at the noise operating point
 MIN_CORE_CURRENT = 1e-3           # A drawn by the cores at the noise operating point
@@ -97,14 +98,24 @@ class Push:
     step: float                   # V or A
     probe: str                    # node whose .noise density is S
     hold: tuple = ()              # lines held at their DC level while S is read
+    sense: str = ""               # node whose mean change turns a current push into volts
 
 
 # The tail parts are read with vb_core held, so that its noise counts once, in its own term.
+# A varactor section is pushed by a current into its four gates and read at their mean, which
+# carries the line's noise whole and each gate resistor's noise at a quarter of its power.
+def gates(section):
+    return tuple(f"xcore.xtune{core}.gvar{section}_{side}" for core in "iq" for side in "pn")
+
+
 FM_TERMS = {
     "vb_core": (Push("vb_core", "line", ("vb_core",), 5e-3, "vb_core_load"),),
     "tail": (Push("tail_i", "current", ("xcore.taili",), 20e-6, "core_current_i", ("vb_core",)),
              Push("tail_q", "current", ("xcore.tailq",), 20e-6, "core_current_q", ("vb_core",))),
     "vtune": (Push("vtune", "line", ("vtune",), 5e-3, "vtune_load"),),
+    "varactor": (Push("var0", "current", gates(0), 2e-6, "gate_mean_0", sense="gate_mean_0"),
+                 Push("var1", "current", gates(1), 10e-6, "gate_mean_1", sense="gate_mean_1"),
+                 Push("var2", "current", gates(2), 4e-6, "gate_mean_2", sense="gate_mean_2")),
 }
 
 
@@ -112,15 +123,21 @@ def all_pushes():
     return [push for parts in FM_TERMS.values() for push in parts]
 
 
-def pushing(push, base_freq, pushed_freq):
-    """Frequency change per volt or ampere of the step, Hz/V or Hz/A."""
+def pushing(push, base_freq, pushed_freq, sensed=None):
+    """Frequency change per volt or ampere of the step, Hz/V or Hz/A.
+
+    With sensed, the change of the sense node's mean, the pushing is per volt of that node."""
     base_freq = finite_positive("frequency before the step", base_freq)
     pushed_freq = finite_positive(f"frequency after the {push.name} step", pushed_freq)
     shift = pushed_freq - base_freq
     if abs(shift) < MIN_SHIFT * base_freq:
         raise MeasurementError(f"the {push.name} step moved the frequency by {shift:.3g} Hz, "
                                "below what the records resolve")
-    return shift / push.step
+    if not push.sense:
+        return shift / push.step
+    if sensed is None or not math.isfinite(sensed) or abs(sensed) < MIN_SENSED:
+        raise MeasurementError(f"the {push.name} step moved {push.sense} by {sensed!r} V")
+    return shift / sensed
 
 
 def fm_dbc_hz(pushing_per_unit, density, offset):
@@ -295,6 +312,10 @@ def split_lines(text, pushes):
         else:
             raise MeasurementError(f"{push.name}: unknown kind {push.kind!r}")
     parts += [f"Chold_{net} {net}_load 0 {{hold_{net}}}" for net in nets]
+    for push in pushes:
+        if push.sense:
+            total = " + ".join(f"v({node})" for node in push.target)
+            parts.append(f"B{push.sense} {push.sense} 0 v=({total}) / {len(push.target)}")
     return text.replace(found.group(0), instance) + "\n".join(parts) + "\n"
 
 
@@ -374,13 +395,16 @@ def pushing_deck(pushes):
     # window as the run without it. A step in mid-run would have to wait out the tail gate
     # feeds, which are far slower than the records.
     half = SEED_VOLTS / 2
+    sensed = [push.sense for push in pushes if push.sense]
+    saved = " ".join(["ip", "in", *sensed])
+    written = " ".join(f"v({node})" for node in ["ip", "in", *sensed])
     runs = []
     for push in [None, *pushes]:
         name = push.name if push else "base"
         if push:
             runs += [f"alterparam push_{push.name}={push.step:g}", "reset"]
-        runs += ["save ip in", f"tran 5p {TRAN_STOP:g} 0 5p",
-                 f"wrdata push_{name}.dat v(ip) v(in)", "destroy all"]
+        runs += [f"save {saved}", f"tran 5p {TRAN_STOP:g} 0 5p",
+                 f"wrdata push_{name}.dat {written}", "destroy all"]
         if push:
             runs.append(f"alterparam push_{push.name}=0")
     steps = "\n".join(runs)
@@ -460,11 +484,13 @@ def read_running(path):
     if change > SETTLED:
         raise MeasurementError(f"{path.name}: tank swing changes by {100 * change:.3g}% "
                                f"over the last {TRAN_WINDOW * 1e9:g} ns")
-    return dict(swing=swing, freq=frequency(time, positive - negative))
+    means = {name[2:-1]: float(np.mean(values[window])) for name, values in wave.items()
+             if name.startswith("v(") and name not in ("v(ip)", "v(in)")}
+    return dict(swing=swing, freq=frequency(time, positive - negative), means=means)
 
 
 def unit_names(push):
-    if push.kind == "line":
+    if push.kind == "line" or push.sense:
         return (f"push_{push.name}_mhz_per_v", 1e-6), (f"noise_{push.name}_nv_rthz", 1e9)
     return (f"push_{push.name}_mhz_per_ma", 1e-9), (f"noise_{push.name}_pa_rthz", 1e12)
 
@@ -481,9 +507,11 @@ def main():
 
         run_deck(folder, "pushing", pushing_deck(pushes))
         running = read_running(folder / "push_base.dat")
-        shifts = {push.name: pushing(push, running["freq"],
-                                     read_running(folder / f"push_{push.name}.dat")["freq"])
-                  for push in pushes}
+        shifts = {}
+        for push in pushes:
+            pushed = read_running(folder / f"push_{push.name}.dat")
+            sensed = pushed["means"][push.sense] - running["means"][push.sense] if push.sense else None
+            shifts[push.name] = pushing(push, running["freq"], pushed["freq"], sensed)
 
         on = figures(run_deck(folder, "noise", noise_deck(pushes)))
         if abs(on["offset_mv"]) > MAX_OFFSET * 1e3:

@@ -14,6 +14,7 @@ CENTRE_GHZ = 2.44
 STEADY_WINDOW = 40e-9
 SETTLE_WINDOW = (1.1e-6, 1.2e-6)
 SETTLE_TOLERANCE = 0.1
+DRIFT_WINDOW = 20e-9
 GROWN_MV = 10.0
 ARRIVED_MV = 0.2
 ROTATION_ENABLE = 20e-9
@@ -22,6 +23,7 @@ STRESS_GAP = 10e-9
 STRESS_SETTLED = 0.005  # relative change of the tank amplitude over STRESS_GAP
 STRESS_RUNNING_V = 0.2
 GAIN_POINTS = ("0.3", "0.45", "0.6", "0.75", "0.9")
+GAIN_RECORD = 8e-9
 PUSHING_SIDES = ("low", "high")
 RUNNING_V = 0.1  # tank amplitude, peak differential
 SETTLED_DRIFT = 5e-5  # relative change of the frequency between the halves of a record
@@ -293,6 +295,12 @@ def wake():
     emit("freq_ghz", frequency(time[steady], lo_i[steady]) / 1e9)
     emit("lead_deg", lead_deg(time[steady], lo_i[steady], lo_q[steady]))
 
+    # the varactor lines come up with bias_en, so the LO may still move after ready
+    after_ready = (time >= ready) & (time <= ready + DRIFT_WINDOW)
+    last = time >= time[-1] - DRIFT_WINDOW
+    drift = frequency(time[last], lo_i[last]) - frequency(time[after_ready], lo_i[after_ready])
+    emit("drift_after_ready_khz", drift / 1e3)
+
 
 def single_edge(time, signal, edge, name):
     """Time of the first edge of a logic signal, which must have one."""
@@ -396,23 +404,34 @@ def kit_excess_lines(path):
 
 
 # SHORT STEADY-STATE RECORDS
-def settled_frequency(path):
-    """Oscillation frequency of the I tank over a short record, which must be running and settled.
+def settled_frequency(time, tank, name):
+    """Oscillation frequency of a tank over a short record, which must be running and settled.
 
     The frequencies of the record's two halves must agree within SETTLED_DRIFT."""
-    wave = read_waveforms(path)
-    time = wave["time"]
-    tank = np.subtract(*pair(wave, "xdut.ip", "xdut.in"))
     swing = 0.5 * np.ptp(tank)
     if swing < RUNNING_V:
-        raise MeasurementError(f"{path.name}: tank at {swing * 1e3:.4g} mV, so the core is not running")
+        raise MeasurementError(f"{name}: tank at {swing * 1e3:.4g} mV, so the core is not running")
     first = time < 0.5 * (time[0] + time[-1])
     early, late = frequency(time[first], tank[first]), frequency(time[~first], tank[~first])
     whole = frequency(time, tank)
     if abs(late - early) > SETTLED_DRIFT * whole:
         raise MeasurementError(
-            f"{path.name}: the frequency moves from {early / 1e9:.6f} to {late / 1e9:.6f} GHz within the record")
+            f"{name}: the frequency moves from {early / 1e9:.6f} to {late / 1e9:.6f} GHz within the record")
     return whole
+
+
+def record_frequency(path):
+    wave = read_waveforms(path)
+    return settled_frequency(wave["time"], np.subtract(*pair(wave, "xdut.ip", "xdut.in")), path.name)
+
+
+def plateaus(time, levels, tolerance=1e-3):
+    """Start and end times of the spans over which every level is constant."""
+    levels = np.column_stack(levels)
+    change = np.any(np.abs(np.diff(levels, axis=0)) > tolerance, axis=1)
+    edges = np.concatenate(([0], np.nonzero(change)[0] + 1, [len(time)]))
+    return [(time[start], time[stop - 1], levels[start]) for start, stop in zip(edges[:-1], edges[1:])
+            if stop - start > 1]
 
 
 def pushing():
@@ -421,7 +440,7 @@ def pushing():
     for side in PUSHING_SIDES:
         path = folder / f"push_{side}.dat"
         supplies.append(float(np.mean(read_waveforms(path)["v(vdd_logic)"])))
-        frequencies.append(settled_frequency(path))
+        frequencies.append(record_frequency(path))
         emit(f"vdd_{side}_v", supplies[-1])
         emit(f"freq_{side}_ghz", frequencies[-1] / 1e9)
     if supplies[1] - supplies[0] < 0.01:
@@ -432,13 +451,34 @@ def pushing():
 
 
 def tuning_gain():
-    folder = run_folder()
+    """Gain over vtune in each band, from the last GAIN_RECORD of every point of one stepped record."""
+    wave = read_waveforms(run_folder() / "gain_run.dat")
+    time = wave["time"]
+    tank = np.subtract(*pair(wave, "xdut.ip", "xdut.in"))
+    high = max(np.max(wave["v(band0_src)"]), np.max(wave["v(band1_src)"]))
+    if high <= 0:
+        raise MeasurementError("the band sources never rise")
+    points = {}
+    for start, stop, (tune, bit0, bit1) in plateaus(time, [wave["v(tune_src)"], wave["v(band0_src)"],
+                                                           wave["v(band1_src)"]]):
+        if stop - start < GAIN_RECORD:
+            continue
+        band = int(round(bit0 / high)) + 2 * int(round(bit1 / high))
+        key = (band, f"{tune:.2f}")
+        if key in points:
+            raise MeasurementError(f"band {band} at {tune:.2f} V appears twice in the record")
+        window = (time >= stop - GAIN_RECORD) & (time <= stop)
+        points[key] = settled_frequency(time[window], tank[window], f"band {band} at {tune:.2f} V")
+
     volts = np.array([float(point) for point in GAIN_POINTS])
     ratios = []
     for band in BANDS:
         frequencies = []
         for point in GAIN_POINTS:
-            frequencies.append(settled_frequency(folder / f"gain_b{band}_v{point}.dat"))
+            key = (band, f"{float(point):.2f}")
+            if key not in points:
+                raise MeasurementError(f"the record holds no point of band {band} at {point} V")
+            frequencies.append(points[key])
             emit(f"freq_b{band}_v{point.replace('.', 'p')}_ghz", frequencies[-1] / 1e9)
         gains = np.diff(frequencies) / np.diff(volts) / 1e6
         if not (np.all(gains > 0) or np.all(gains < 0)):

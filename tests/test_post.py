@@ -397,14 +397,32 @@ def test_pushing_of_a_drifting_stopped_equal_or_missing_record_fails(tmp_path, m
 
 
 # TUNING GAIN
-def write_gain_records(folder, frequency_ghz):
-    """One short record for each band and vtune point, from frequency_ghz(band, volts)."""
-    time = np.arange(0.0, 4e-9, 20e-12)
+def write_gain_record(folder, frequency_ghz, stopped=None, hold=12e-9):
+    """One stepped record through every band and vtune point, from frequency_ghz(band, volts).
+
+    The tank of the point named by stopped holds still."""
+    step = 10e-12
+    times, tanks, tunes, bit0s, bit1s = [], [], [], [], []
+    phase, start = 0.0, 0.0
     for band in range(4):
         for point in ("0.3", "0.45", "0.6", "0.75", "0.9"):
-            tank = 0.25 * np.sin(2 * np.pi * frequency_ghz(band, float(point)) * 1e9 * time)
-            write_record(folder / f"gain_b{band}_v{point}.dat",
-                         {"v(xdut.ip)": 1.2 + tank, "v(xdut.in)": 1.2 - tank}, time)
+            time = start + np.arange(0.0, hold, step)
+            omega = 2 * np.pi * frequency_ghz(band, float(point)) * 1e9
+            tank = 0.25 * np.sin(phase + omega * (time - start))
+            if (band, point) == stopped:
+                tank = np.zeros_like(time)
+            phase += omega * hold
+            times.append(time)
+            tanks.append(tank)
+            tunes.append(np.full_like(time, float(point)))
+            bit0s.append(np.full_like(time, 1.2 * (band % 2)))
+            bit1s.append(np.full_like(time, 1.2 * (band // 2)))
+            start += hold
+    tank = np.concatenate(tanks)
+    write_record(folder / "gain_run.dat",
+                 {"v(xdut.ip)": 1.2 + tank, "v(xdut.in)": 1.2 - tank, "v(tune_src)": np.concatenate(tunes),
+                  "v(band0_src)": np.concatenate(bit0s), "v(band1_src)": np.concatenate(bit1s)},
+                 np.concatenate(times))
 
 
 def test_tuning_gain_ratio_per_band_and_worst(tmp_path, monkeypatch, capsys):
@@ -414,7 +432,7 @@ def test_tuning_gain_ratio_per_band_and_worst(tmp_path, monkeypatch, capsys):
         if band == 3:
             return 2.35 - (100 * (volts - 0.3) + 500 / 3 * (volts - 0.3) ** 2) / 1e3
         return 2.55 - 0.08 * band - 0.15 * (volts - 0.3)
-    write_gain_records(tmp_path, curve)
+    write_gain_record(tmp_path, curve)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     tuning_gain()
     result = figures(capsys.readouterr().out)
@@ -427,7 +445,7 @@ def test_tuning_gain_ratio_per_band_and_worst(tmp_path, monkeypatch, capsys):
 
 def test_tuning_gain_of_a_band_that_turns_back_fails(tmp_path, monkeypatch):
     from sasqlo_meas.post import tuning_gain
-    write_gain_records(tmp_path, lambda band, volts: 2.4 + 0.1 * (volts - 0.6) ** 2)
+    write_gain_record(tmp_path, lambda band, volts: 2.4 + 0.1 * (volts - 0.6) ** 2)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         tuning_gain()
@@ -435,8 +453,15 @@ def test_tuning_gain_of_a_band_that_turns_back_fails(tmp_path, monkeypatch):
 
 def test_tuning_gain_with_a_stopped_point_fails(tmp_path, monkeypatch):
     from sasqlo_meas.post import tuning_gain
-    write_gain_records(tmp_path, lambda band, volts: 2.4 - 0.15 * volts)
-    (tmp_path / "gain_b2_v0.75.dat").write_text((CASES / "push_stopped.txt").read_text())
+    write_gain_record(tmp_path, lambda band, volts: 2.4 - 0.15 * volts, stopped=(2, "0.75"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        tuning_gain()
+
+
+def test_tuning_gain_with_points_too_short_to_read_fails(tmp_path, monkeypatch):
+    from sasqlo_meas.post import tuning_gain
+    write_gain_record(tmp_path, lambda band, volts: 2.4 - 0.15 * volts, hold=6e-9)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         tuning_gain()
