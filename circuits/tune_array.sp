@@ -44,9 +44,9 @@ XCfix_n outn vss cap_cmim w=25.7u l=25.7u ; as XCfix_p
 * inverters take their high level from vb, so an off switch sits at the core
 * bias and swings with the tank well inside 1.6 V and above 0 V. In power-down
 * vb is at 0 V and nothing swings.
-XCb0_p outp sw0_p cap_cmim w=11.4u l=11.4u ; 0.19 pF step
-XCb0_n outn sw0_n cap_cmim w=11.4u l=11.4u ; 0.19 pF step
-XMb0 sw0_p band0 sw0_n vss sg13_lv_nmos w=46u l=0.13u ng=8 ; bank Q near 50
+XCb0_p outp sw0_p cap_cmim w=12.5u l=12.5u ; band step about 5%, overlap 1% at fast_hot
+XCb0_n outn sw0_n cap_cmim w=12.5u l=12.5u ; as XCb0_p
+XMb0 sw0_p band0 sw0_n vss sg13_lv_nmos w=50u l=0.13u ng=8 ; bank Q near 50
 XRb0_p sw0_p band0_b vss rppd w=0.5u l=40u b=0 ; 21 kohm, light on the tank
 XRb0_n sw0_n band0_b vss rppd w=0.5u l=40u b=0 ; 21 kohm, light on the tank
 XMinv0_p band0_b band0 vb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; static, high level at vb

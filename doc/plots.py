@@ -34,18 +34,25 @@ def tuning(run):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.4), sharex=True)
     volts = np.linspace(0.2, 1.0, 81)
     styles = {"typical": "-", "slow_cold": "--", "fast_hot": ":"}
-    for corner, vdd in CORNERS.items():
+    for corner in CORNERS:
         fit = parameters(run / f"spec/model/{corner}/sasqlo_model_parameters.txt")
         points = (run / f"spec/tune/{corner}/post.log").read_text()
         for code in range(4):
             colour = f"C{code}"
-            ghz = np.array([model.model_frequency(fit, code, v, vdd) for v in volts]) / 1e9
+            ghz = np.array([model.model_frequency(fit, code, v) for v in volts]) / 1e9
             top.plot(volts, ghz, styles[corner], color=colour,
                      label=f"band {code}" if corner == "typical" else None)
             bottom.plot(volts[1:], np.diff(ghz) / np.diff(volts) * 1e3, styles[corner], color=colour)
             for tag, v in (("0p2", 0.2), ("1p0", 1.0)):
                 found = re.search(rf"^freq_b{code}_v{tag}_ghz = ([0-9.]+)", points, re.M)
                 top.plot(v, float(found.group(1)), "o", color=colour, markersize=4)
+    gains = (run / "spec/tuning_gain/typical/post.log").read_text()
+    points = [0.3, 0.45, 0.6, 0.75, 0.9]
+    for code in range(4):
+        ghz = [float(re.search(rf"^freq_b{code}_v{str(v).replace('.', 'p')}_ghz = ([0-9.]+)", gains, re.M).group(1))
+               for v in points]
+        middle = 0.5 * (np.array(points[1:]) + np.array(points[:-1]))
+        bottom.plot(middle, np.diff(ghz) / np.diff(points) * 1e3, "o", color=f"C{code}", markersize=4)
     top.set_ylabel("frequency (GHz)")
     top.legend(loc="upper left", fontsize=8)
     top.set_title("model (lines: typical, slow_cold dashed, fast_hot dotted), transistors (dots)", fontsize=9)

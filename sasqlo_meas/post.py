@@ -24,6 +24,7 @@ STRESS_SETTLED = 0.005  # relative change of the tank amplitude over STRESS_GAP
 STRESS_RUNNING_V = 0.2
 GAIN_POINTS = ("0.3", "0.45", "0.6", "0.75", "0.9")
 GAIN_RECORD = 8e-9
+GAIN_SETTLED_DRIFT = 2e-4  # a 0.5 MHz residual is about 1% of a 0.15 V step's change
 PUSHING_SIDES = ("low", "high")
 RUNNING_V = 0.1  # tank amplitude, peak differential
 SETTLED_DRIFT = 5e-5  # relative change of the frequency between the halves of a record
@@ -404,17 +405,17 @@ def kit_excess_lines(path):
 
 
 # SHORT STEADY-STATE RECORDS
-def settled_frequency(time, tank, name):
+def settled_frequency(time, tank, name, drift=SETTLED_DRIFT):
     """Oscillation frequency of a tank over a short record, which must be running and settled.
 
-    The frequencies of the record's two halves must agree within SETTLED_DRIFT."""
+    The frequencies of the record's two halves must agree within drift, relative."""
     swing = 0.5 * np.ptp(tank)
     if swing < RUNNING_V:
         raise MeasurementError(f"{name}: tank at {swing * 1e3:.4g} mV, so the core is not running")
     first = time < 0.5 * (time[0] + time[-1])
     early, late = frequency(time[first], tank[first]), frequency(time[~first], tank[~first])
     whole = frequency(time, tank)
-    if abs(late - early) > SETTLED_DRIFT * whole:
+    if abs(late - early) > drift * whole:
         raise MeasurementError(
             f"{name}: the frequency moves from {early / 1e9:.6f} to {late / 1e9:.6f} GHz within the record")
     return whole
@@ -468,7 +469,8 @@ def tuning_gain():
         if key in points:
             raise MeasurementError(f"band {band} at {tune:.2f} V appears twice in the record")
         window = (time >= stop - GAIN_RECORD) & (time <= stop)
-        points[key] = settled_frequency(time[window], tank[window], f"band {band} at {tune:.2f} V")
+        points[key] = settled_frequency(time[window], tank[window], f"band {band} at {tune:.2f} V",
+                                        GAIN_SETTLED_DRIFT)
 
     volts = np.array([float(point) for point in GAIN_POINTS])
     ratios = []
