@@ -2,12 +2,14 @@
 set sw_w 5                                   ;# switch and coupling pairs, 12 fingers of 5u each
 set tail_w 6.5; set tail_nf 4;  set tail_l 0.5
 set foot_w 5;  set foot_nf 20
-set var_w 5;   set var_nf 32;  set var_l 0.5
-set b0_w 5;    set b0_nf 8
-set b1_w 5;    set b1_nf 16
+set var_w 5;   set var_nf 12;  set var_l 1   ;# each varactor section
+set push_w 6;  set push_l 1
+set b0_w 6.25; set b0_nf 8
+set b1_w 5.75; set b1_nf 16
 set inv_w 0.5
-set cfix 29.5; set cb1 15; set cb0 10.6; set ccouple 13; set cshunt 4
-set res_w 0.5; set res_l 40
+set cfix 25.7; set cb1 16.1; set cb0 12.5; set cvar 14.5; set ccouple 13; set cshunt 4
+set res_w 0.5; set bias_l 40; set bank_l 40 ;# tail gate and bank node feeds
+set var_res {{0.5 16} {1 5} {0.5 8}}        ;# varactor gate feeds of sections 0 to 2, w and l
 
 # ROWS AND COLUMNS
 # Depths d are measured from the axis between the cores, offsets u from a
@@ -15,9 +17,9 @@ set res_w 0.5; set res_l 40
 # mirrored by the signs sx and sy, so the four halves match by construction.
 set d_cp 6;   set d_sw 15.5; set d_tail 25; set d_foot 34.5; set d_b1 44; set d_b0 53.5
 set u_tail 3.2; set u_var 28; set u_res {1.5 4.5 7.5}
-set d_var 6
+set d_push 6
 set lane_gate 57.9; set lane_sw0 56.9; set lane_sw1 55.9
-set u_gate 6.5; set u_vss 11; set u_vss_out 44; set u_vtune 45.5
+set u_gate 6.5; set u_vss 11
 set u_inv_n 13.5; set u_inv_p 16.5
 
 proc g {v} { expr {round($v * 200) / 200.0} }
@@ -86,41 +88,93 @@ proc gate {uc dc w l nf side u_to u_via} {
 proc cap {u d c} {
     place "cap $c" $u $d sg13g2::cap_cmim w $c l $c
 }
-proc res {u d} {
-    global res_w res_l
-    place res $u $d sg13g2::rppd w $res_w l $res_l bar 0
+proc res {u d w l} {
+    place "res $w $l" $u $d sg13g2::rppd w $w l $l bar 0
+}
+# A pmos with drain, source and well on one net, brought out on Metal3 at its centre line to u_to.
+proc tied {u d w l nf u_to} {
+    mos pmos $u $d $w $l $nf
+    foreach u_strip [concat [strips $u $l $nf 0] [strips $u $l $nf 1]] { v via2 $u_strip $d 0.2 0.4 }
+    hw m3 $d [expr {$u - $nf/2.*[pitch $l] - 0.25}] [expr {$u_to + 0.3}]
+    set ring [expr {$u + $nf/2.*[pitch $l] + 0.59}]
+    r m1 [expr {$ring - 0.16}] [expr {$d - 0.2}] [expr {$ring + 0.9}] [expr {$d + 0.2}]
+    v via1 [expr {$ring + 0.6}] $d; v via2 [expr {$ring + 0.6}] $d
+    v via3 $u_to $d
 }
 
 # DERIVED PLACES
-# The fixed and bank capacitors stack outward on the tank spine, and the divider takes the
-# band after them.
-set half_cap [list [expr {$cfix/2.+0.6}] [expr {$cb1/2.+0.6}] [expr {$cb0/2.+0.6}] [expr {$ccouple/2.+0.6}]]
+# The fixed, bank and section capacitors stack outward on the tank spine, and the divider
+# takes the band after them. A section's band also holds its varactor and gate feed.
+set half_cap [list [expr {$cfix/2.+0.6}] [expr {$cb1/2.+0.6}] [expr {$cb0/2.+0.6}]]
+foreach feed $var_res {
+    lassign $feed w l
+    lappend half_cap [expr {max($cvar/2.+0.6, $l/2.+1.17, $var_w/2.+1.05)}]
+}
+lappend half_cap [expr {$ccouple/2.+0.6}]
 set d 19.7
-foreach name {cfix cb1 cb0 cc} h $half_cap {
+foreach name {cfix cb1 cb0 sec0 sec1 sec2 cc} h $half_cap {
     set d_$name [expr {$d + $h}]
     set d [expr {$d + 2*$h + 1.5}]
 }
+set d_sec [list $d_sec0 $d_sec1 $d_sec2]
 set d_res 80
-set d_near [expr {$d_res - ($res_l/2. + 0.28)}]
-set d_far  [expr {$d_res + ($res_l/2. + 0.28)}]
-set lane_b0 [expr {$d_far + 2.2}]; set lane_b1 [expr {$d_far + 3.2}]
+set d_far [expr {$d_res + (max($bias_l, $bank_l)/2. + 0.28)}]
+set lane_b0 [expr {$d_res + $bank_l/2. + 2.48}]; set lane_b1 [expr {$lane_b0 + 1}]
 set d_inv [expr {max($d_far + 6.7, $d + 2)}]
-set buses {vb core_en band0 band1 vdd vss vtune}
+
+# Varactors and their feeds sit outboard of the section capacitors, and the buses outboard of them.
+set u_join [expr {$u_var + $cvar/2. + 1.3}]
+set var_half [expr {$var_nf/2.*[pitch $var_l] + 0.97}]
+set u_dev [expr {$u_join + 1.2 + $var_half}]
+set res_half 0
+foreach feed $var_res { set res_half [expr {max($res_half, [lindex $feed 0]/2. + 0.74)}] }
+set u_feed [expr {$u_dev + $var_half + 1.2 + $res_half}]
+set u_bus0 [expr {max($u_feed + $res_half, $u_var + $cfix/2. + 0.6) + 2}]
+
+set buses {vb core_en band0 band1 vdd vss vtune vbvar_low vbvar_high}
 set i 0
 foreach net $buses {
     set d_bus($net) [expr {$d_inv + 3.5 + 1.2*$i}]
-    set u_bus($net) [expr {47 + 1.2*$i}]
+    set u_bus($net) [expr {$u_bus0 + 1.2*$i}]
     incr i
 }
-set d_edge [expr {$d_bus(vtune) + 1.3}]
+set d_edge [expr {$d_bus([lindex $buses end]) + 1.3}]
+
+# VARACTOR SECTION
+# The capacitor hangs on the spine, and its bottom plate, the varactor's gate bar and the
+# near end of the feed resistor meet at u_join. The varactor is brought out to the vtune
+# bus and the far end of the feed to the section's bias bus, both on Metal3.
+proc section {k dc bias} {
+    global cvar var_w var_l var_nf var_res u_var u_join u_dev u_feed u_bus
+    lassign [lindex $var_res $k] w l
+    cap $u_var $dc $cvar
+    v via6 $u_var $dc 2.0
+    r m5 [expr {$u_var + $cvar/2.}] [expr {$dc - 0.5}] [expr {$u_join + 0.45}] [expr {$dc + 0.5}]
+    v via4 $u_join $dc
+
+    set dg [expr {$dc - ($var_w/2. + 0.22)}]
+    vw m4 $u_join $dg $dc
+    v via3 $u_join $dg
+    v via2 $u_join $dg 0.29 0.2
+    v m3 $u_join $dg 0.4
+    hw m2 $dg [expr {$u_join - 0.2}] $u_feed 0.2
+    tied $u_dev $dc $var_w $var_l $var_nf $u_bus(vtune)
+
+    res $u_feed $dc $w $l
+    set head [expr {$l/2. + 0.24}]
+    vw m2 $u_feed [expr {$dc - $head}] $dg 0.36
+    v via2 $u_feed [expr {$dc + $head}] 0.36 0.4
+    hw m3 [expr {$dc + $head}] [expr {$u_feed - 0.2}] [expr {$u_bus($bias) + 0.3}] 0.4
+    v via3 $u_bus($bias) [expr {$dc + $head}]
+}
 
 # HALF CORE
 proc half {} {
-    global sx sw_w tail_w tail_nf tail_l foot_w foot_nf var_w var_nf var_l
-    global cfix cb1 cb0 ccouple cshunt
-    global d_cp d_sw d_tail d_foot u_tail u_var u_res d_var
-    global lane_gate lane_sw0 lane_sw1 u_gate u_vss u_vss_out u_vtune
-    global d_cfix d_cb1 d_cb0 d_cc d_res d_near d_far lane_b0 lane_b1 d_bus d_edge
+    global sx sw_w tail_w tail_nf tail_l foot_w foot_nf push_w push_l
+    global cfix cb1 cb0 ccouple cshunt res_w bias_l bank_l
+    global d_cp d_sw d_tail d_foot u_tail u_var u_res d_push
+    global lane_gate lane_sw0 lane_sw1 u_gate u_vss
+    global d_cfix d_cb1 d_cb0 d_cc d_sec d_res lane_b0 lane_b1 d_bus u_bus d_edge
 
     # TAIL
     set qt [expr {$tail_w/4.}]
@@ -137,8 +191,8 @@ proc half {} {
     }
 
     # TAIL GATE AND DIVIDER
-    # The divider sits between the core's halves in the band past the fixed and bank
-    # capacitors, over the bias resistors: the shunt capacitor next to the axis, then the
+    # The divider sits between the core's halves in the band past the spine's capacitors,
+    # beyond the bias resistors: the shunt capacitor next to the axis, then the
     # coupling capacitor, whose top plate takes a TopMetal2 branch from the tank spine.
     set dg [gate $u_tail $d_tail $tail_w $tail_l $tail_nf 1 [expr {$u_gate + 0.2}] $u_gate]
     v via3 $u_gate $dg
@@ -162,18 +216,11 @@ proc half {} {
     hw m7 $d_cc $u_cc $u_var 3.0
     v via6 $u_cc $d_cc 2.0
 
-    # VARACTOR
-    mos pmos $u_var $d_var $var_w $var_l $var_nf
-    set s [concat [strips $u_var $var_l $var_nf 0] [strips $u_var $var_l $var_nf 1]]
-    foreach u $s { v via2 $u $d_var 0.2 0.4 }
-    hw m3 $d_var [expr {$u_var - $var_nf/2.*[pitch $var_l] - 0.25}] [expr {$u_vtune + 0.25}]
-    set ring [expr {$u_var + $var_nf/2.*[pitch $var_l] + 0.59}]
-    r m1 [expr {$ring - 0.16}] [expr {$d_var - 0.2}] [expr {$ring + 0.9}] [expr {$d_var + 0.2}]
-    v via1 [expr {$ring + 0.6}] $d_var; v via2 [expr {$ring + 0.6}] $d_var
-    v via3 $u_vtune $d_var
-    vw m4 $u_vtune $d_var $d_bus(vtune)
-    v via3 $u_vtune $d_bus(vtune)
-    set dg [gate $u_var $d_var $var_w $var_l $var_nf 1 $u_var $u_var]
+    # SUPPLY COMPENSATION
+    # The push device sits by the switch row, with its gate on the tank bar where the bar
+    # rises to the spine.
+    tied $u_var $d_push $push_w $push_l 1 $u_bus(vss)
+    set dg [gate $u_var $d_push $push_w $push_l 1 1 $u_var $u_var]
     set d_hub [expr {$d_sw + $sx*0.6}]
     vw m3 $u_var $dg $d_hub 0.4
 
@@ -186,10 +233,11 @@ proc half {} {
         cap $u_var $dc $c
         v via6 $u_var $dc 2.0
     }
-    r m5 [expr {$u_var + $cfix/2.}] [expr {$d_cfix - 0.5}] [expr {$u_vss_out + 0.45}] [expr {$d_cfix + 0.5}]
-    v via4 $u_vss_out $d_cfix
-    vw m4 $u_vss_out $d_cfix $d_bus(vss)
-    v via3 $u_vss_out $d_bus(vss)
+    r m5 [expr {$u_var + $cfix/2.}] [expr {$d_cfix - 0.5}] [expr {$u_bus(vss) + 0.45}] [expr {$d_cfix + 0.5}]
+    v via4 $u_bus(vss) $d_cfix
+
+    # VARACTOR SECTIONS
+    foreach k {0 1 2} dc $d_sec bias {vss vbvar_low vbvar_high} { section $k $dc $bias }
 
     # BANK
     r m5 16.0 [expr {$d_cb1 - 0.5}] [expr {$u_var - $cb1/2.}] [expr {$d_cb1 + 0.5}]
@@ -204,11 +252,13 @@ proc half {} {
     hw m3 $lane_sw0 1.75 18.75
 
     # RESISTORS
-    foreach u $u_res lane [list $lane_gate $lane_sw0 $lane_sw1] far [list $d_bus(vb) $lane_b0 $lane_b1] {
-        res $u $d_res
-        vw m2 $u $lane $d_near 0.36
+    foreach u $u_res l [list $bias_l $bank_l $bank_l] lane [list $lane_gate $lane_sw0 $lane_sw1] \
+            far [list $d_bus(vb) $lane_b0 $lane_b1] {
+        res $u $d_res $res_w $l
+        set head [expr {$l/2. + 0.24}]
+        vw m2 $u $lane [expr {$d_res - $head}] 0.36
         v via2 $u $lane 0.36 0.4
-        vw m2 $u $d_far $far 0.36
+        vw m2 $u [expr {$d_res + $head}] $far 0.36
         v via2 $u $far 0.36 0.4
     }
     hw m3 $lane_gate 1.25 [expr {$u_gate + 0.25}]
@@ -529,6 +579,15 @@ foreach sy {-1 1} core {I Q} {
         set y [g [expr {$sy*$d}]]
         box $u $y $u $y
         label $net c metal3
+    }
+}
+foreach sy {-1 1} core {I Q} {
+    foreach sx {-1 1} side {p n} {
+        foreach k {0 1 2} dc $d_sec {
+            set x [g [expr {$sx*$u_join}]]; set y [g [expr {$sy*($dc - 1.5)}]]
+            box $x $y $x $y
+            label xtune$core.gvar${k}_$side c metal4
+        }
     }
 }
 
