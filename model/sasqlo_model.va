@@ -11,23 +11,23 @@ module sasqlo_model(vtune, band0, band1, bias_en, core_en, vdd, vss, lo_ip, lo_i
     // TANK
     // Defaults are the typical fit of the model bench; its runs write each corner's own set.
     parameter real l_tank = 4.0e-9 from (0:inf);          // differential inductance
-    parameter real c_fixed = 210.7e-15 from (0:inf);      // differential, with the core's own
-    parameter real c_bank0 = 75.1e-15 from [0:inf);
-    parameter real c_bank1 = 151.2e-15 from [0:inf);
-    parameter real c_var_mid = 1006.4e-15 from [0:inf);   // varactor sections against vtune
-    parameter real c_var_span = 138.5e-15 from [0:inf);
-    parameter real v_var_mid = 0.88;
-    parameter real v_var_width = 0.29 from (0:inf);
-    parameter real coupling_factor = 1.0789 from (0:inf); // oscillation over tank resonance
+    parameter real c_fixed = 283.6e-15 from (0:inf);      // differential, with the core's own
+    parameter real c_bank0 = 106.4e-15 from [0:inf);
+    parameter real c_bank1 = 173.3e-15 from [0:inf);
+    parameter real c_var_mid = 832.6e-15 from [0:inf);   // varactor sections against vtune
+    parameter real c_var_span = 99.1e-15 from [0:inf);
+    parameter real v_var_mid = 0.61;
+    parameter real v_var_width = 0.35 from (0:inf);
+    parameter real coupling_factor = 1.0989 from (0:inf); // oscillation over tank resonance
 
     // ENVELOPE AND QUADRATURE
     parameter real t_bias = 40e-9 from (0:inf);
-    parameter real t_grow = 0.97e-9 from (0:inf);
+    parameter real t_grow = 0.95e-9 from (0:inf);
     parameter real seed = 1e-3 from (0:1);
-    parameter real quadrature_error_deg = -0.05;        // Q lags I by 90 degrees plus this
+    parameter real quadrature_error_deg = -0.005;        // Q lags I by 90 degrees plus this
 
     // OUTPUTS
-    parameter real swing = 0.65 from [0:inf);             // peak differential at each buffer output
+    parameter real swing = 0.637 from [0:inf);             // peak differential at each buffer output
     parameter real drop = 0.45 from [0:inf);              // common-mode drop of a running buffer
     parameter real r_out = 350 from (0:inf);
     parameter real amp_threshold = 0.6 from (0:inf);  // share of the settled envelope
