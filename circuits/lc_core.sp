@@ -21,8 +21,8 @@ XCcouple_p outp gate_p cap_cmim w=13u l=13u ; divider ratio
 XCshunt_p gate_p vss cap_cmim w=4u l=4u ; divider ratio with the tail gate
 XCcouple_n outn gate_n cap_cmim w=13u l=13u ; divider ratio
 XCshunt_n gate_n vss cap_cmim w=4u l=4u ; divider ratio with the tail gate
-XRbias_p vb gate_p vss rppd w=0.5u l=40u b=0 ; 21 kohm, well above the divider reactance
-XRbias_n vb gate_n vss rppd w=0.5u l=40u b=0 ; 21 kohm, well above the divider reactance
+XRbias_p vb gate_p vss rppd w=0.5u l=4u b=0 ; 2.2 kohm, low noise into the tail gate, well above the divider reactance
+XRbias_n vb gate_n vss rppd w=0.5u l=4u b=0 ; as XRbias_p
 
 * FOOTER
 * The tail gates follow vb from bias_en, so they are charged before core_en and

@@ -288,6 +288,20 @@ Phase error with the AC-coupled buffers
    (8 samples, ``signoff sim``, outside CI), and none was kept. The row's limit of 3 deg is met; the
    1.5 deg design aim is not.
 
+Tuning span centred high with the AC-coupled varactors
+   The first array with AC-coupled varactor sections (``tune`` on the schematic of 7e63e19) spanned
+   2.286 to 2.755 GHz at typical, with 12.9% above the nominal setting and 6.4% below it. Its lowest
+   band reached only 2.366 GHz at fast_hot, short of the 2.35 GHz margin, and 2.433 GHz with slow
+   MOS and fast passives. The band0 MIMs grew from 11.4 to 12.5 um and its switch with them, which
+   lowers bands 1 and 3 and leaves the nominal band alone: 2.349 GHz at fast_hot, with 1.07% overlap
+   between bands 2 and 3. The crossing is still short (pending).
+
+Tuning-gain points read before they settled
+   The first tuning-gain record held each vtune point for 25 ns. At typical the frequency still
+   moved by 0.7 MHz within the last 8 ns of a point, settling with about 8 ns, the time constant of
+   the 21 kohm tail-gate feeds on the divider. The points now hold for 35 ns (45 ns at a band
+   change), and the feeds were shortened to 2.2 kohm for their noise (next section).
+
 Bias generator
 --------------
 
@@ -363,6 +377,11 @@ Parameter range of the model
    ngspice enforces a Verilog-A parameter's declared range, and the first ``amp_threshold`` range of
    (0:1) aborted the logic bench's case in which ``amp_ok`` never comes ("Parameter amp_threshold is
    out of bounds"). The range is now open above.
+
+Model compiled from the old form
+   After the varactors moved onto ground-referenced lines, ``model`` at typical read 4.06%, with the
+   tuning slope of the wrong sign, because the compiled model in ``build`` still took its varactor
+   against vdd - vtune. ``make model`` rebuilds it from the source, and the bench then read 0.25%.
 
 Sequencer and benches
 ---------------------

@@ -8,7 +8,7 @@ set b0_w 6.25; set b0_nf 8
 set b1_w 5.75; set b1_nf 16
 set inv_w 0.5
 set cfix 25.7; set cb1 16.1; set cb0 12.5; set cvar 14.5; set ccouple 13; set cshunt 4
-set res_w 0.5; set bias_l 40; set bank_l 40 ;# tail gate and bank node feeds
+set res_w 0.5; set bias_l 4; set bank_l 40 ;# tail gate and bank node feeds
 set var_res {{0.5 16} {1 5} {0.5 8}}        ;# varactor gate feeds of sections 0 to 2, w and l
 
 # ROWS AND COLUMNS
