@@ -18,19 +18,19 @@ option numdgt=15
 
 * SCHEDULE
 * One record steps vtune through 0.3, 0.45, 0.6, 0.75 and 0.9 V in each band in turn. A point
-* holds for 35 ns, the first of a band for 45 ns and the first of all for 50 ns, so that vtune
-* through its 1 kohm source and the varactor gates through their resistors settle before the
-* last 8 ns of each point, which the post-processing reads.
+* holds for 35 ns and the first of a band for 60 ns, while the bank nodes charge through their
+* 21 kohm feeds, so that each point has settled before its last 8 ns, which the post-processing
+* reads.
 op
 let high = v(vdd_logic)
 set high = "$&high"
 destroy all
-alter @vtune[pwl] = [ 0 0.3 50n 0.3 50.5n 0.45 85n 0.45 85.5n 0.6 120n 0.6 120.5n 0.75 155n 0.75 155.5n 0.9 190n 0.9 190.5n 0.3 235n 0.3 235.5n 0.45 270n 0.45 270.5n 0.6 305n 0.6 305.5n 0.75 340n 0.75 340.5n 0.9 375n 0.9 375.5n 0.3 420n 0.3 420.5n 0.45 455n 0.45 455.5n 0.6 490n 0.6 490.5n 0.75 525n 0.75 525.5n 0.9 560n 0.9 560.5n 0.3 605n 0.3 605.5n 0.45 640n 0.45 640.5n 0.6 675n 0.6 675.5n 0.75 710n 0.75 710.5n 0.9 745n 0.9 ]
-alter @vband0[pwl] = [ 0 0 190n 0 190.5n $high 375n $high 375.5n 0 560n 0 560.5n $high 745n $high ]
-alter @vband1[pwl] = [ 0 0 375n 0 375.5n $high 745n $high ]
+alter @vtune[pwl] = [ 0 0.3 60n 0.3 60.5n 0.45 95n 0.45 95.5n 0.6 130n 0.6 130.5n 0.75 165n 0.75 165.5n 0.9 200n 0.9 200.5n 0.3 260n 0.3 260.5n 0.45 295n 0.45 295.5n 0.6 330n 0.6 330.5n 0.75 365n 0.75 365.5n 0.9 400n 0.9 400.5n 0.3 460n 0.3 460.5n 0.45 495n 0.45 495.5n 0.6 530n 0.6 530.5n 0.75 565n 0.75 565.5n 0.9 600n 0.9 600.5n 0.3 660n 0.3 660.5n 0.45 695n 0.45 695.5n 0.6 730n 0.6 730.5n 0.75 765n 0.75 765.5n 0.9 800n 0.9 ]
+alter @vband0[pwl] = [ 0 0 200n 0 200.5n $high 400n $high 400.5n 0 600n 0 600.5n $high 800n $high ]
+alter @vband1[pwl] = [ 0 0 400n 0 400.5n $high 800n $high ]
 
 save xdut.ip xdut.in tune_src band0_src band1_src
-tran 5p 745n 0 5p
+tran 5p 800n 0 5p
 wrdata gain_run.dat v(xdut.ip) v(xdut.in) v(tune_src) v(band0_src) v(band1_src)
 .endc
 .end

@@ -10,22 +10,22 @@ XCvar0_p outp gvar0_p cap_cmim w=14.5u l=14.5u ; gate swing 0.3 of the tank's mi
 XCvar0_n outn gvar0_n cap_cmim w=14.5u l=14.5u
 XMvar0_p vtune gvar0_p vtune vtune sg13_lv_pmos w=60u l=1u ng=12 ; long for a wide C-V ratio
 XMvar0_n vtune gvar0_n vtune vtune sg13_lv_pmos w=60u l=1u ng=12
-XRvar0_p gvar0_p vss vss rppd w=0.5u l=16u b=0 ; 8.3 kohm
-XRvar0_n gvar0_n vss vss rppd w=0.5u l=16u b=0
+XRvar0_p gvar0_p vss vss rppd w=1u l=5u b=0 ; 1.3 kohm, gates settle within about 1 ns
+XRvar0_n gvar0_n vss vss rppd w=1u l=5u b=0
 
 XCvar1_p outp gvar1_p cap_cmim w=14.5u l=14.5u
 XCvar1_n outn gvar1_n cap_cmim w=14.5u l=14.5u
 XMvar1_p vtune gvar1_p vtune vtune sg13_lv_pmos w=60u l=1u ng=12
 XMvar1_n vtune gvar1_n vtune vtune sg13_lv_pmos w=60u l=1u ng=12
-XRvar1_p gvar1_p vbvar_low vss rppd w=1u l=5u b=0 ; 1.3 kohm, the section that tunes the nominal setting
+XRvar1_p gvar1_p vbvar_low vss rppd w=1u l=5u b=0 ; as XRvar0_p, and its noise is the section's at the nominal setting
 XRvar1_n gvar1_n vbvar_low vss rppd w=1u l=5u b=0
 
 XCvar2_p outp gvar2_p cap_cmim w=14.5u l=14.5u
 XCvar2_n outn gvar2_n cap_cmim w=14.5u l=14.5u
 XMvar2_p vtune gvar2_p vtune vtune sg13_lv_pmos w=60u l=1u ng=12
 XMvar2_n vtune gvar2_n vtune vtune sg13_lv_pmos w=60u l=1u ng=12
-XRvar2_p gvar2_p vbvar_high vss rppd w=0.5u l=8u b=0 ; 4.2 kohm
-XRvar2_n gvar2_n vbvar_high vss rppd w=0.5u l=8u b=0
+XRvar2_p gvar2_p vbvar_high vss rppd w=1u l=5u b=0 ; as XRvar0_p
+XRvar2_n gvar2_n vbvar_high vss rppd w=1u l=5u b=0
 
 * SUPPLY COMPENSATION
 * The switch pairs' junctions on the tank raise the frequency with vdd by about 28 MHz/V. These

@@ -9,7 +9,7 @@ set b1_w 5.75; set b1_nf 16
 set inv_w 0.5
 set cfix 25.7; set cb1 16.1; set cb0 12.5; set cvar 14.5; set ccouple 13; set cshunt 4
 set res_w 0.5; set bias_l 4; set bank_l 40 ;# tail gate and bank node feeds
-set var_res {{0.5 16} {1 5} {0.5 8}}        ;# varactor gate feeds of sections 0 to 2, w and l
+set var_res {{1 5} {1 5} {1 5}}        ;# varactor gate feeds of sections 0 to 2, w and l
 
 # ROWS AND COLUMNS
 # Depths d are measured from the axis between the cores, offsets u from a
