@@ -41,7 +41,7 @@ foreach band 0 1 2 3
     * steady state from the seed
     alterparam core_on = 1
     reset
-    tran 5p 130n 90n 5p
+    tran 5p 100n 60n 5p
     wrdata tune_b{$band}_v{$vt}.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
     destroy all
   end

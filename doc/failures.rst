@@ -298,9 +298,11 @@ Tuning span centred high with the AC-coupled varactors
 
 Tuning-gain points read before they settled
    The first tuning-gain record held each vtune point for 25 ns. At typical the frequency still
-   moved by 0.7 MHz within the last 8 ns of a point, settling with about 8 ns, the time constant of
-   the 21 kohm tail-gate feeds on the divider. The points now hold for 35 ns (45 ns at a band
-   change), and the feeds were shortened to 2.2 kohm for their noise (next section).
+   moved by 0.7 MHz within the last 8 ns of a point. Shortening the tail-gate feeds to 2.2 kohm
+   (for their noise) did not change it, and 4 ns windows over a point showed a settling time
+   constant near 10 ns, that of section 0's gates on their 8.3 kohm feeds. Every section's gates now
+   return through 1.3 kohm, the points hold for 35 ns and the first of a band for 60 ns, while the
+   bank nodes charge through their 21 kohm feeds (``tuning_gain`` on the extracted core, typical).
 
 Bias generator
 --------------
