@@ -307,6 +307,15 @@ Tuning-gain points read before they settled
 Bias generator
 --------------
 
+Quieter core bias and the buffer current under mismatch
+   The core bias line carries 38.9 nV/rtHz at 1 MHz, mostly flicker of its diode and mirrors, and
+   pushes the frequency by 324 MHz/V, so its narrowband FM (-101.0 dBc/Hz at typical) sits above the
+   Leeson part. A six-fold diode branch with a 1.5 Mohm rhigh and a 4 pF filter, bypassed by a timer
+   until after ``ready``, brought it to 3.9 nV/rtHz and -121.2 dBc/Hz (``pn``, extracted core). The
+   added devices moved the fixed-seed mismatch draws, and ``bias_buffer_mismatch`` then read
+   2.268 mA at one of 20 samples against 2.28 mA. The row sits about two sigma from its mean, so the
+   buffer branch needs better matching first, and the filter is not merged (pending).
+
 Follower in triode at slow_cold
    A 0.73 V pmos diode plus the follower's VGS left no headroom at 1.08 V. The pmos mirror was widened
    to 24u/0.5u and the follower to 40u/0.5u.
