@@ -5,7 +5,9 @@ Sasqlo is a power-gated 2.4 GHz quadrature LC VCO hard macro for the radio of a 
 microcontroller, on IHP SG13G2 with 1.2 V sg13_lv devices. Two NMOS cross-coupled LC cores share
 one rotation through coupling transistors stacked in series with their switch pairs. Each core has
 a switched-bias tail, whose two devices are gated by the two tank outputs through cap_cmim
-dividers. A tuning array of accumulation varactors and a 2-bit cap_cmim bank sets the frequency.
+dividers. A tuning array of three AC-coupled varactor sections and a 2-bit cap_cmim bank sets the
+frequency, and the varactor gates are biased from ground-referenced lines, so the frequency follows
+vtune and the band code but not vdd.
 A pmos clamp on each tank node holds its peak 0.13 V (at -40 C) to 0.27 V (at 85 C) above vdd, so
 that no device passes the kit's 1.6 V rating up to 1.32 V. rppd-loaded buffers with AC-coupled inputs drive the four LO outputs
 into a passive mixer. An amplitude detector tells the sequencer when both phases run. The sequencer on the 32 MHz reference brings up the bias and then

@@ -169,8 +169,9 @@ Third round
 Once every row stood with ``qvco_core`` drawn and extracted, the macro as built was reviewed again by
 reading, with runs on a copy of the design to check each claim. Its findings keep the numbers of
 that round's record (18 to 25). The list above numbers the second round one higher, so its 18 is
-a different case. Findings 18, 21 and 23 are mended here. The others change the tuning, the phase-noise
-estimate, the power-down figure and the drawn blocks, and stand as open items of the pending list.
+a different case. Findings 18, 21 and 23 were mended first, and 20, 24 and 25 with the tuning array
+that followed. Findings 19 and 22 and the part of 25 that quiets the core bias line stand as open
+items of the pending list.
 A clamp on the tank nodes was added to the architecture for finding 18.
 
 .. list-table::
@@ -210,8 +211,14 @@ A clamp on the tank nodes was added to the architecture for finding 18.
      - The varactors sit on the tank at vdd, so the frequency follows vdd - vtune (supply pushing
        -155 MHz/V at the nominal setting, tuning gain 9.4 to 1).
      - serious
-     - Not built yet: AC-coupled varactors on ground-referenced bias lines.
-     - open (pending: supply_pushing, tuning_gain_spread)
+     - The varactors are AC-coupled to each tank through cap_cmim in three sections, whose gates
+       return through 1.3 kohm rppd to vss and to two lines of ``bias_gen`` (vbvar_low and
+       vbvar_high, the gate voltages of wide diodes). Their C-V curves turn over at different
+       vtune, so the sum is nearly straight. Two small accumulation pmos on the tank nodes take back
+       the switch pairs' junction pushing. The model fits its varactor against vtune alone.
+     - ``pushing`` (row supply_pushing, the macro at 1.14 and 1.26 V in one deck) and ``tuning_gain``
+       (row tuning_gain_spread, five vtune points a band in one record), both at typical; ``tune``
+       at every corner (rows tuning_low, tuning_high); ``model`` (row model_frequency). @R20@
    * - 21
      - The bench mixer held its switches at vdd/2 while the LO common mode sat near vdd - 0.44 V,
        so the switches never conducted and presented 99 fF instead of a switching mixer's load.
@@ -240,19 +247,22 @@ A clamp on the tank nodes was added to the architecture for finding 18.
      - The phase-noise estimate rests on one tank's Q, the devices' own flicker corner and a
        balanced operating point, and says nothing of the switched-bias tail.
      - minor
-     - ``pn`` adds to the Leeson part the narrowband FM of the core bias line, each tail current
-       and vtune, each from its measured pushing and noise density, and prints every part.
-     - row phase_noise (stretch), CI run of 33ac41a: -99.5 dBc/Hz at typical, Leeson part
-       -109.4; the varactor bias terms wait for the varactor lines (pending: supply_pushing)
+     - ``pn`` adds to the Leeson part the narrowband FM of the core bias line, each tail current,
+       vtune and each varactor section, each from its measured pushing and noise density, and
+       prints every part. A section is pushed by a current into its four gates and read at their
+       mean, which carries its bias line's noise and a quarter of each gate resistor's.
+     - row phase_noise (stretch). @R24@
    * - 25
      - Tail-current noise is common mode at the balanced point, so the Leeson part cannot see it,
        yet it moves the frequency (about -106 dBc/Hz at 1 MHz from the core bias line).
      - serious
-     - The FM terms are counted (finding 24). The quieter core bias line is not built.
-     - ``pn``: the core bias line gives -100.2 dBc/Hz at typical (``signoff sim pn`` on 33ac41a),
-       open (pending: core_bias_quieting)
+     - The FM terms are counted (finding 24). The tail-gate feeds are 2.2 kohm instead of 21 kohm,
+       which brings the tail term from -113.8 to -121.0 dBc/Hz at typical (``signoff sim pn``,
+       schematic before and extracted core after). A filtered core bias line is not merged
+       (design failures, quieter core bias and the buffer current under mismatch).
+     - ``pn``. @R25@ Open (pending: core_bias_quieting)
 
-On the ruling on the two single-tank seed floors, ``rotation_seed_floor_i_inverted`` and
-``rotation_seed_floor_q_late`` carry ``out_of_reach`` with the three recorded attempts (design
-failures, envelope dips with skewed seeds) and stay on the pending list, printed with their
-figures. The RMS rows hold finding 11 of the second round (12 above).
+The single-tank seed floors once carried ``out_of_reach`` with three recorded attempts (design
+failures, envelope dips with skewed seeds). With the core redrawn for the AC-coupled tuning array
+every one of them is met, so none carries it now. The RMS rows hold finding 11 of the second round
+(12 above).

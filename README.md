@@ -6,7 +6,9 @@ rotation through coupling transistors stacked in series with their switch pairs,
 no current of its own. Each core has a switched-bias tail: two tail devices whose gates follow the two
 tank outputs through cap_cmim dividers, so each conducts on alternate half cycles. The tank centre
 taps sit at vdd, so a pmos clamp on each tank node holds its peak between about 0.13 V above vdd at
--40 C and 0.27 V at 85 C, and every device inside the kit's 1.6 V rating up to 1.32 V. A sequencer on the 32 MHz reference brings the bias and
+-40 C and 0.27 V at 85 C, and every device inside the kit's 1.6 V rating up to 1.32 V. The
+varactors are AC-coupled to the tanks in three sections whose gates are biased from ground-referenced
+lines of the bias generator, so the frequency follows vtune and the band code and not vdd. A sequencer on the 32 MHz reference brings the bias and
 then the cores up from power-down and raises `ready` once an amplitude detector sees both phases, in
 well under 1 us.
 
