@@ -46,7 +46,7 @@ destroy all
 
 * steady state from the seed
 save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn vdd#branch l.xdut.xind_i.l1#branch l.xdut.xind_i.l2#branch l.xdut.xind_q.l1#branch l.xdut.xind_q.l2#branch
-tran 5p 120n 0 5p
+tran 8p 100n 0 8p
 let idd = -vdd#branch
 let core_i = l.xdut.xind_i.l2#branch - l.xdut.xind_i.l1#branch
 let core_q = l.xdut.xind_q.l2#branch - l.xdut.xind_q.l1#branch

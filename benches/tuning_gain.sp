@@ -30,7 +30,7 @@ alter @vband0[pwl] = [ 0 0 200n 0 200.5n $high 400n $high 400.5n 0 600n 0 600.5n
 alter @vband1[pwl] = [ 0 0 400n 0 400.5n $high 800n $high ]
 
 save xdut.ip xdut.in tune_src band0_src band1_src
-tran 5p 800n 0 5p
+tran 8p 800n 0 8p
 wrdata gain_run.dat v(xdut.ip) v(xdut.in) v(tune_src) v(band0_src) v(band1_src)
 .endc
 .end

@@ -34,7 +34,7 @@ option numdgt=15
 save lo_ip lo_in lo_qp lo_qn xdut.ip xdut.in xdut.qp xdut.qn pd core_en ready timeout
 
 * d_cosim with Icarus runs a single analysis in each ngspice process.
-tran 8p 0.9u 0 8p uic
+tran 8p 1.25u 0 8p uic
 wrdata wake_run.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(pd) v(core_en) v(ready) v(timeout)
 .endc
 .end

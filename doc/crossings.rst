@@ -4,9 +4,7 @@ Crossings
 The three sign-off corners do not reach every crossing of the supply, temperature and passive
 ranges. We ran each block's shortest bench once at the crossings below with ``make crossings``
 (configuration ``crossings/sasqlo_crossings.toml``, which adds these corners to the sign-off
-configuration), outside CI. Every run used the extracted ``qvco_core``. The latest run, on the sources of add70d8 (clamp shift rising with temperature, detector held
-off until the buffers are biased), is the one whose figures stand below. It ran the benches and
-corners of ``make crossings`` through ``signoff sim`` with ``-j 5`` in the project folder. The history of the earlier runs follows. The first run was made on
+configuration), outside CI. Every run used the extracted ``qvco_core``. The latest run, on the sources of 27c17fd (AC-coupled varactor sections on ground-referenced lines, the core redrawn for them, 2.2 kohm tail-gate feeds), is the one whose figures stand below. It is ``make crossings`` in the project folder. The history of the earlier runs follows. The first run was made on
 the sources of 9cfb739 with 28.7 um fixed capacitors, and the benches that started after the
 extraction was flattened (6ed8891) took that netlist, with about 1.5 fF more on each tank node.
 Its ``tune`` missed tuning_low at slow_fast_passives, so the fixed capacitors went to 29.2 um. When
@@ -55,7 +53,93 @@ CI runs of 9e42d83 and f2dda41).
 Results
 -------
 
-Run on add70d8, extracted core. Tuning edges are band code 3 at vtune 0.2 V and band code 0 at
+Run on 27c17fd, extracted core. Tuning edges are band code 3 at vtune 1.0 V and band code 0 at
+0.2 V, swing is the worst band and tuning, ``stress`` is the largest terminal voltage at the
+crossing and at 1.32 V and -40 C with that crossing's process and passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tuning_low (GHz)
+     - tuning_high (GHz)
+     - swing (mV)
+     - stress (V)
+     - stress at 1.32 V, -40 C (V)
+     - powerdown (uA)
+     - bias_startup (ns)
+     - core loop gain
+   * - slow_cold_high
+     - 2.219
+     - 2.680
+     - 644.5
+     - 1.547
+     - 1.547
+     - 0.0012
+     - 72.5
+     - 2.11
+   * - slow_hot_low
+     - 2.186
+     - 2.616
+     - 466.4
+     - not settled
+     - 1.547
+     - 0.044
+     - 85.0
+     - 1.99
+   * - fast_hot_low
+     - 2.357
+     - 2.768
+     - 459.7
+     - 1.303
+     - 1.540
+     - 0.64
+     - 60.0
+     - 2.05
+   * - slow_fast_passives
+     - 2.425, not met
+     - 2.877
+     - 594.8
+     - 1.298
+     - 1.572
+     - 0.0003
+     - 69.9
+     - 2.15
+   * - fast_slow_passives
+     - 2.164
+     - 2.577
+     - 433.9
+     - 1.528
+     - 1.518
+     - 0.71
+     - 65.0
+     - 2.02
+
+Adjacent bands overlap by at least 1.53% at every crossing (bands 2 and 3 at fast_hot_low), and
+the top of the span reaches the 2.53 GHz aim everywhere. The swing meets the 400 mV limit at every
+crossing and misses the 440 mV aim at fast_slow_passives (433.9 mV). The shorter tail-gate feeds
+load the tank more than before (its resistance 6 to 8% lower in ``pn`` on the schematic). ``bias_loop_stability``
+reads 1.00 at each crossing. Over 20 mismatch samples at each crossing the detector asserts every
+time (least margin 71.0 mV at fast_slow_passives) and stays low with the cores off (least margin
+164.1 mV at slow_fast_passives). The kit's own check printed no rating excess in any ``stress`` run
+that finished.
+
+Misses, each also on the pending list:
+
+- The lowest band at slow_fast_passives reaches 2.425 GHz, 25 MHz short of the 2.40 GHz limit.
+  Fast passives lift every band there by about 6% over typical while the nominal setting has to
+  stay at 2.44 GHz at typical, and the array spans 19.6% in all. The low edge at fast_hot_low,
+  2.357 GHz, meets the limit and misses the 2.35 GHz aim.
+- The ``stress`` run at slow_hot_low ended before the tank had settled (0.5% in its last 10 ns), so
+  it gave no figure. At 1.08 V its tank nodes stay far below the rating, and the run at 1.32 V and
+  -40 C with the same process and passives reads 1.547 V.
+- The bias rows under mismatch are held to 10% about the typical corner's current, so they miss at
+  the crossings by design, where the current itself moves. They are sign-off rows at typical only.
+
+Earlier runs
+------------
+
+The run on add70d8 (one varactor pair on the tank, extracted core). Tuning edges are band code 3 at vtune 0.2 V and band code 0 at
 1.0 V, swing is the worst band and tuning, ``stress`` is the largest terminal voltage at the
 crossing and at 1.32 V and -40 C with that crossing's process and passives:
 
@@ -122,7 +206,7 @@ any ``stress`` run, and each of them settled. ``bias_loop_stability`` reads 1.00
 Over 20 mismatch samples at each crossing the detector asserts every time (least margin 63.3 mV at
 fast_slow_passives) and stays low with the cores off (least margin 167.1 mV at slow_fast_passives).
 
-Misses, each also on the pending list:
+Misses of that run:
 
 - The lowest band at slow_fast_passives reaches 2.4059 GHz, 5.9 MHz short of the 2.40 GHz limit
   (2.387 GHz before the clamps and the AC-coupled buffers). Which of the two moved it was not
@@ -131,9 +215,6 @@ Misses, each also on the pending list:
   2.53 GHz aim.
 - The bias rows under mismatch are held to 10% about the typical corner's current, so they miss at
   the crossings by design, where the current itself moves. They are sign-off rows at typical only.
-
-Earlier runs
-------------
 
 The run on bd352b8 (clamp shift fixed at about 0.16 V above vdd) gave 239.0 mV of swing at
 fast_slow_passives, 362.6 mV at slow_hot_low and 373.2 mV at fast_hot_low, all below the 400 mV

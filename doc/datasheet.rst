@@ -101,10 +101,10 @@ corners do not reach are recorded in the crossings note.
 Results
 -------
 
-Every figure below comes from the CI run of commit 36f54ef (``bash .ci/run`` in a clean clone). The analog rows simulate the whole macro with
-``qvco_core`` from its drawn and extracted layout and the other blocks from their schematics.
-"Extracted" in the source column means that, "model" means the Verilog-A model, and "gates"
-means the sequencer's routed netlist.
+Every figure below comes from the CI run of commit @CI@ (``bash .ci/run`` in a clean clone). The
+analog rows simulate the whole macro with ``qvco_core`` from its drawn and extracted layout and the
+other blocks from their schematics. "Extracted" in the source column means that, "model" means the
+Verilog-A model, and "gates" means the sequencer's routed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -117,71 +117,78 @@ means the sequencer's routed netlist.
      - Source
    * - Lower edge of the tuning span
      - at most 2.40 GHz
-     - 2.209 GHz
-     - 2.215 GHz
-     - 2.224 GHz
+     - 2.279 GHz
+     - 2.214 GHz
+     - 2.360 GHz
      - extracted
    * - Upper edge of the tuning span
      - at least 2.48 GHz
-     - 2.624 GHz
-     - 2.560 GHz
-     - 2.687 GHz
+     - 2.725 GHz
+     - 2.674 GHz
+     - 2.770 GHz
      - extracted
    * - LO swing, worst band and tuning
      - at least 400 mV
-     - 577.2 mV
-     - 577.7 mV
-     - 572.9 mV
+     - 563.0 mV
+     - 547.5 mV
+     - 564.1 mV
      - extracted
    * - Wake-up, release to settled LO with ready
      - at most 1.0 us
-     - 0.3126 us
-     - 0.3127 us
-     - 0.3126 us
+     - @WAKE_T@
+     - @WAKE_S@
+     - @WAKE_F@
+     - extracted
+   * - LO frequency change from ready to the end of the wake record
+     -
+     - @DRIFT_T@
+     - @DRIFT_S@
+     - @DRIFT_F@
      - extracted
    * - I leading Q after wake-up
      - 80 to 100 deg
-     - 89.97 deg
-     - 89.97 deg
-     - 89.97 deg
+     - @LEAD_T@
+     - @LEAD_S@
+     - @LEAD_F@
      - extracted
    * - Power-down current
      - at most 2 uA
      - not run (fast_hot row)
      - not run (fast_hot row)
-     - 0.591 uA
+     - 0.707 uA
      - extracted
    * - Bias start-up
      - at most 100 ns
-     - 38.2 ns
-     - 63.2 ns
-     - 26.9 ns
+     - 65.4 ns
+     - 86.8 ns
+     - 53.9 ns
      - extracted
    * - Model against transistors, worst frequency error
      - at most 1%
-     - 0.20%
-     - 0.02%
-     - 0.47%
+     - @M_T@
+     - @M_S@
+     - @M_F@
      - model and extracted
-   * - Phase noise at 1 MHz, Leeson part plus narrowband FM (CI run of 33ac41a)
+   * - Phase noise at 1 MHz, Leeson part plus narrowband FM
      - at most -112 dBc/Hz (stretch)
-     - -99.5 dBc/Hz
      - -100.3 dBc/Hz
-     - -98.7 dBc/Hz
+     - -100.3 dBc/Hz
+     - -100.9 dBc/Hz
      - extracted, estimate
 
 The phase-noise figure is a Leeson estimate from the tank's loaded Q, the swing and the device
 noise of a .noise run at the balanced operating point, because ngspice has no periodic noise
-analysis. It misses the stretch aim at every corner. The tank clamps hold the swing lower than
-before, which cost about 2.5 dB against the -111.9 dBc/Hz of the unclamped design at typical, and
-the estimate does not count the clamps' own loss at the peaks. The estimate adds, in power, the
-narrowband FM of each node that sets the frequency, L = K^2 S / (2 fm^2), from the node's pushing
-measured by a small step and its .noise density at 1 MHz. At typical the Leeson part is
--109.4 dBc/Hz, the core bias line -100.2 dBc/Hz (its flicker, 38.9 nV/rtHz, times 354 MHz/V),
-the two tail currents -112.4 dBc/Hz and vtune through its 1 kohm source -124.4 dBc/Hz
-(``signoff sim pn`` on 33ac41a). The core bias line is not yet quieted, and the estimate leaves
-out the buffers, the clamps and the supply. About 7 dB of it is the devices' own flicker corner, which probably overstates
-what reaches the carrier.
+analysis. To it the estimate adds, in power, the narrowband FM of each node that sets the
+frequency, L = K^2 S / (2 fm^2), from the node's pushing measured by a small step and its .noise
+density at 1 MHz: the core bias line, each tail current, vtune through its 1 kohm source, and each
+varactor section, pushed by a current into its four gates and read at their mean. At typical the
+Leeson part is -108.9 dBc/Hz, the core bias line -101.0 dBc/Hz (its flicker, 38.9 nV/rtHz, times
+324 MHz/V), the tails -121.0, vtune -123.1 and the varactor sections -122.2 dBc/Hz. At fast_hot
+the vbvar_high line gives the varactor sections -115.8 dBc/Hz. The core bias line is not yet
+quieted, so the estimate misses the stretch aim at every corner. The estimate leaves out the
+buffers, the clamps and the supply, and the correlation between the bias lines, which share the
+reference. About 7 dB of its Leeson part is the devices' own flicker corner, which probably
+overstates what reaches the carrier.
 
 At typical alone:
 
@@ -194,15 +201,23 @@ At typical alone:
      - Source
    * - Quadrature phase error, worst of 20 mismatch samples
      - at most 3 deg
-     - 2.02 deg
+     - @PE@
      - extracted
    * - Active current
      - at most 12 mA
-     - 11.32 mA
+     - @IDD@
      - extracted
    * - Nominal frequency, band code 2, vtune 0.6 V
      - 2.40 to 2.48 GHz
-     - 2.421 GHz
+     - @FT@
+     - extracted
+   * - Supply pushing at the nominal setting, 1.14 and 1.26 V
+     - at most 20 MHz/V
+     - 8.29 MHz/V
+     - extracted
+   * - Tuning gain, largest over smallest between vtune 0.3 and 0.9 V, worst band
+     - at most 3
+     - @TG@
      - extracted
    * - Sequencer bench failures, reset unknowns
      - 0, 0
@@ -216,6 +231,22 @@ At typical alone:
      - 0
      - 0
      - gates
+
+Tuning
+------
+
+Each tank side carries three varactor sections. A section couples its pmos varactor to the tank
+through cap_cmim and returns the varactor's gate through 1.3 kohm of rppd to its own
+ground-referenced bias: vss for the first section, and vbvar_low and vbvar_high from ``bias_gen``
+for the other two. The wells sit on vtune, so each section's capacitance rises with vtune, and the
+three turn over at different vtune, which keeps the tuning gain within @TG@ to 1 over 0.3 to 0.9 V
+at typical. vdd no longer reaches the varactors, and two small accumulation pmos on the tank nodes
+take back the pushing of the switch pairs' junctions: 8.29 MHz/V at typical and 9.03 MHz/V at
+fast_hot (``signoff sim pushing`` on 596340b, outside CI).
+
+The vtune pin sees the varactors' full capacitance, so through the 1 kohm source of the operating
+conditions the frequency follows a vtune step with a time constant near 8 ns (``tuning_gain``
+record at typical). The bias lines come up with ``bias_en`` and settle within the bias start-up.
 
 Current
 -------
@@ -268,7 +299,7 @@ Area
    * - Part
      - Area
    * - ``qvco_core`` as drawn
-     - 25938 um2 (109 x 238 um)
+     - 48396 um2 (143.7 x 331.6 um)
    * - ``sasqlo_seq`` after the OpenROAD flow
      - 1669 um2 of cells in a 4768 um2 core (105.8 x 105.8 um die)
    * - Tank clamps, estimate
@@ -286,7 +317,8 @@ Curves
 .. image:: datasheet_tuning.png
 
 Frequency and tuning gain against ``vtune`` for each band. The lines are the Verilog-A model with
-each corner's fit, and the dots are the transistor macro at the band edges (``tune``).
+each corner's fit. The dots are the transistor macro: at the band edges (``tune``) above, and the
+gains between the five points of ``tuning_gain`` at typical below.
 
 .. image:: datasheet_wakeup.png
 
@@ -300,7 +332,8 @@ Quadrature phase error over the 20 mismatch samples at typical.
 
 The drawn ``qvco_core``. The I and Q cores are mirror images about the horizontal axis. The switch
 and coupling pairs are interdigitated in rows across each core's axis, with end dummies, and the
-four coupling feeds cross the axis on shielded lines of one length.
+four coupling feeds cross the axis on shielded lines of one length. The three varactor sections of
+each tank side stand in bands beside the fixed and bank capacitors.
 
 The curves were generated by ``doc/plots.py`` from the sign-off run named above, and the layout
 plot by ``layout/png.py``.

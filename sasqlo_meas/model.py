@@ -157,7 +157,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save ip in qp qn lo_ip lo_in lo_qp lo_qn
-tran 5p 70n 0 5p
+tran 5p 60n 0 5p
 wrdata {record} v(ip) v(in) v(qp) v(qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 .endc
 .end
@@ -242,7 +242,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save xdut.ip xdut.in xdut.qp xdut.qn lo_ip lo_in lo_qp lo_qn
-tran 5p 70n 0 5p
+tran 5p 60n 0 5p
 wrdata {record} v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 .endc
 .end
@@ -271,7 +271,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-tran 5p 70n 0 5p
+tran 5p 60n 0 5p
 wrdata {record} v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 .endc
 .end

@@ -77,7 +77,7 @@ def seeded_tank(time, start, floor, floor_at, seed=1e-3, grown=0.2, frequency_hz
 
 
 def write_wake(folder, ready_at, grow_from=400e-9, lead=90.0):
-    time = np.arange(0.0, 0.9e-6, 10e-12)
+    time = np.arange(0.0, 1.25e-6, 10e-12)
     release, core_on = 94.25e-9, 219e-9
     step = lambda at: 0.6 * (1 + np.tanh((time - at) / 100e-12))
     envelope = 0.25 * (1 + np.tanh((time - grow_from) / 30e-9))

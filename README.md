@@ -40,80 +40,81 @@ the logic bench use it. The datasheet (`doc/datasheet.rst`) carries the same fig
 
 The drawn core has its switch and coupling pairs interdigitated in common-centroid rows with end
 dummies, its four coupling feeds on equal shielded lines, and each core's tails and tail dividers
-between its halves. Its inner nets (switch sources, tails, tail gates, bank nodes and inverter
-outputs) carry labels named by their schematic path, so the `stress` bench reads them on the
-extraction. Its figures come from `signoff run signoff/qvco_core.toml` in the CI run of commit
-36f54ef (SIGNOFF PASS, the layout unchanged since bd352b8), and the tank capacitances from `tools/tank_caps.py` on that extraction:
+between its halves. The three varactor sections of each tank side stand in bands beside the fixed
+and bank capacitors, each with its varactor and gate feed outboard of its MIM, and vbvar_low and
+vbvar_high run as buses beside vtune. Its inner nets (switch sources, tails, tail gates, bank
+nodes, inverter outputs and varactor gates) carry labels named by their schematic path, so the
+`stress` and `pn` benches read them on the extraction. Its figures come from
+`signoff run signoff/qvco_core.toml` in the CI run of commit @CI@, and the tank capacitances from
+`tools/tank_caps.py` on that extraction:
 
 | Figure | Value |
 |---|---|
-| Area | 25938 um2 (109 x 238 um) |
+| Area | 48396 um2 (signoff's figure; the GDS spans 143.7 x 331.6 um), 25938 um2 before the varactor sections |
 | DRC (kit's KLayout deck), LVS (netgen) | no error, LVS match |
-| Tank-node wiring capacitance, ip, in, qp, qn | 104.56, 104.93, 104.90, 104.61 fF |
-| I against Q, p against n | 0.34 fF, 0.36 fF |
+| Tank-node wiring capacitance, ip, in, qp, qn | 75.80, 76.15, 76.14, 75.83 fF |
+| I against Q, p against n | 0.34 fF, 0.35 fF |
+| Varactor gate nodes, each of the twelve | 29.91 to 30.06 fF (summed from the same extraction) |
 | Planted faults | the open switch gate jumper (lvs) and the swapped Q coupling (core_quadrature) are both caught |
 
-Figures of the whole macro, from the CI run of commit 36f54ef (`bash .ci/run` in a clean clone
+Figures of the whole macro, from the CI run of commit @CI@ (`bash .ci/run` in a clean clone
 with an empty HOME). "Worst" is over the corners or samples that the row covers. The source is the
 extracted core.
 
 | Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
-| tuning_low | at most 2.40 GHz | 2.224 GHz (fast_hot) | 2.209 to 2.224 | `tune`, all corners |
-| tuning_high | at least 2.48 GHz | 2.560 GHz (slow_cold) | 2.560 to 2.687 | `tune`, all corners |
-| swing | at least 400 mV | 572.9 mV (fast_hot) | 572.9 to 577.7 | `tune`, all corners |
-| wakeup | at most 1.0 us | 0.313 us | 0.3126 to 0.3127 | `wake`, all corners |
-| phase_error | at most 3 deg | 2.02 deg | 0.04 to 2.02 over 20 samples | `quad`, typical |
-| active_current | at most 12 mA | 11.32 mA | | `quad`, typical |
-| powerdown_current | at most 2 uA | 0.59 uA | | `pd`, fast_hot |
-| function | 80 to 100 deg | 89.97 deg | 89.97 to 89.97 | `wake`, all corners |
-| function_typical | 2.40 to 2.48 GHz | 2.421 GHz | | `wake`, typical |
-| bias_startup | at most 100 ns | 63.2 ns (slow_cold) | 26.9 to 63.2 | `bias`, all corners |
-| model_frequency (model against extracted macro) | at most 1% | 0.47% (fast_hot) | 0.02 to 0.47 | `model`, all corners |
+| tuning_low | at most 2.40 GHz | 2.360 GHz (fast_hot) | 2.214 to 2.360 | `tune`, all corners |
+| tuning_high | at least 2.48 GHz | 2.674 GHz (slow_cold) | 2.674 to 2.770 | `tune`, all corners |
+| swing | at least 400 mV | 547.5 mV (slow_cold) | 547.5 to 564.1 | `tune`, all corners |
+| supply_pushing | at most 20 MHz/V | 8.29 MHz/V | | `pushing`, typical |
+| tuning_gain_spread | at most 3 | @TG@ | | `tuning_gain`, typical |
+| wakeup | at most 1.0 us | @WAKE@ | | `wake`, all corners |
+| phase_error | at most 3 deg | @PE@ | | `quad`, typical, 20 samples |
+| active_current | at most 12 mA | @IDD@ | | `quad`, typical |
+| powerdown_current | at most 2 uA | 0.71 uA | | `pd`, fast_hot |
+| function | 80 to 100 deg | @FUNC@ | | `wake`, all corners |
+| function_typical | 2.40 to 2.48 GHz | @FT@ | | `wake`, typical |
+| bias_startup | at most 100 ns | 86.8 ns (slow_cold) | 53.9 to 86.8 | `bias`, all corners |
+| model_frequency (model against extracted macro) | at most 1% | @MODEL@ | | `model`, all corners |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | `logic` |
 | flow_routed, flow_setup, flow_hold | 0 violations, at least 0 ns | 0, 29.54 and 0.126 ns | | `flow` |
-| phase_noise (stretch, Leeson part plus narrowband FM, CI run of 33ac41a) | at most -112 dBc/Hz | -98.7 dBc/Hz (fast_hot), not met | -100.3 to -98.7 (Leeson part -109.6 to -108.8) | `pn`, all corners |
-| terminal_volts (largest sg13_lv terminal pair) | at most 1.6 V | 1.585 V (fast_hot) | 1.292 to 1.585 | `stress`, all corners |
-| terminal_volts_cold_high (1.32 V, -40 C) | at most 1.6 V | 1.561 V (slow_cold process) | 1.554 to 1.561 | `stress` |
+| phase_noise (stretch, Leeson part plus narrowband FM) | at most -112 dBc/Hz | -100.3 dBc/Hz (slow_cold), not met | -100.9 to -100.3 (Leeson part -108.9 to -108.2) | `pn`, all corners |
+| terminal_volts (largest sg13_lv terminal pair) | at most 1.6 V | 1.569 V (fast_hot) | 1.275 to 1.569 | `stress`, all corners |
+| terminal_volts_cold_high (1.32 V, -40 C) | at most 1.6 V | 1.547 V (slow_cold process) | 1.540 to 1.547 | `stress` |
 | terminal_excess (kit's own printout) | 0 lines | 0 | | `stress`, all corners |
-| rotation_q_inverted, _early, _late | 80 to 100 deg | 90.02 deg | 90.00 to 90.02 | `rotation`, all corners |
-| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.943 mV (fast_hot) | 0.943 to 0.982 | `seed`, all corners |
-| detector_assert_mismatch | at least 0 mV | 94.2 mV | 94.2 to 131.6 over 20 samples | `detector_margin`, typical |
-| detector_off_mismatch | at least 0 mV | 188.4 mV | 188.4 to 225.8 over 20 samples | `detector_margin`, typical |
-| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.319 mA | 2.319 to 2.686 | `bias_currents`, typical |
-| bias_core_mismatch | 2.34 to 2.86 mA | 2.724 mA | 2.532 to 2.724 | `bias_currents`, typical |
-| wake_seed_floor (both tanks) | at least 0.5 mV | 2.58 mV (slow_cold) | 2.58 to 3.82 | `wake`, all corners |
-| wake_seed_floor_i, _q | at least 0.5 mV | 0.944 mV (I, slow_cold) | 0.944 to 4.96 | `wake`, all corners |
-| rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.635 mV (late, slow_cold) | 0.635 to 2.75 | `rotation`, all corners |
-| rotation_seed_floor_i_inverted | at least 0.5 mV | 0.346 mV at fast_hot, not met (out of reach) | 0.346 to 2.57 | `rotation`, all corners |
-| other single-tank seed floors of `rotation` | at least 0.5 mV | 0.507 mV (I, early, fast_hot) | 0.507 to 4.18 | `rotation`, all corners |
+| rotation_q_inverted, _early, _late | 80 to 100 deg | 90.05 deg | 90.04 to 90.05 | `rotation`, all corners |
+| wake_seed_i, wake_seed_q | 0.8 to 1.2 mV | 0.978 mV (fast_hot) | 0.978 to 0.990 | `seed`, all corners |
+| detector_assert_mismatch | at least 0 mV | 98.0 mV | 98.0 to 135.2 over 20 samples | `detector_margin`, typical |
+| detector_off_mismatch | at least 0 mV | 184.9 mV | 184.9 to 222.0 over 20 samples | `detector_margin`, typical |
+| bias_buffer_mismatch | 2.28 to 2.79 mA | 2.298 mA | 2.298 to 2.738 | `bias_currents`, typical |
+| bias_core_mismatch | 2.34 to 2.86 mA | 2.716 mA | 2.530 to 2.716 | `bias_currents`, typical |
+| wake_seed_floor (both tanks) | at least 0.5 mV | @WSF@ | | `wake`, all corners |
+| wake_seed_floor_i, _q | at least 0.5 mV | @WSFIQ@ | | `wake`, all corners |
+| rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.503 mV (late, slow_cold) | 0.503 to 2.62 | `rotation`, all corners |
+| single-tank seed floors of `rotation` | at least 0.5 mV | 0.534 mV (I, inverted, fast_hot) | 0.534 to 4.39 | `rotation`, all corners |
 
-That run ended SIGNOFF OPEN for `sasqlo`: rotation_seed_floor_i_inverted is its only failure, on
-`signoff/pending` and carrying `out_of_reach` with three recorded attempts (`doc/attempts/`).
-Every planted fault was caught. The benches summed to 139.4 CPU-minutes (`tools/bench_times.py`
-in the CI log), and the run took 27.0 minutes on 8 cores, which two other simulation jobs shared.
-
-The phase error rose from 0.64 to 2.19 deg with the AC-coupled buffers and the clamped tank
-(CI run of bd352b8, tank phase error at most 0.67 deg in the same samples), and reads 2.02 deg in the
-CI run of 36f54ef, inside the limit and past the 1.5 deg
-design aim. Runs with larger load resistors, a larger input pair, no neutralising capacitors and
-a larger gate-bias replica moved single samples by up to 1.2 deg either way and did not find one
-dominant device (`signoff sim quad` with 8 samples, outside CI).
+That run ended SIGNOFF PASS for both `qvco_core` and `sasqlo`, and every planted fault was caught.
+The single-tank seed floor `rotation_seed_floor_i_inverted`, which carried `out_of_reach` before
+(three recorded attempts in `doc/attempts/`), is met with the redrawn core. The benches summed to
+@CPU@ CPU-minutes (`tools/bench_times.py` in the CI log) and the run took @WALL@ minutes on 8 cores,
+over the 150 CPU-minutes and 30 minutes that the budget allows: the core with three varactor
+sections a side simulates about 40% slower than before, and the wake record must reach 1.2 us.
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Largest active current over the range | 13.08 mA at ff, 1.32 V, -40 C, past the 12 mA that the specification states at typical | `signoff sim quad --samples 0` on add70d8, outside CI |
-| Active current over 20 mismatch samples at typical | 10.99 to 11.76 mA | `quad`, CI run of 36f54ef |
+| Supply pushing at fast_hot, 1.26 and 1.32 V | 9.03 MHz/V | `signoff sim pushing` on 596340b (8.3 kohm varactor gate feeds, 21 kohm tail-gate feeds), outside CI |
+| Tuning gain at typical, least and greatest over the bands | @GAINS@ | `tuning_gain`, CI run of @CI@ |
+| LO drift from `ready` to the end of the wake record | @DRIFT@ | `wake`, CI run of @CI@ |
+| Phase-noise parts at typical | Leeson -108.9, core bias line -101.0, tails -121.0, vtune -123.1, varactor sections -122.2 dBc/Hz | `pn`, CI run of 52fb7b7 |
+| Largest active current over the range | 13.08 mA at ff, 1.32 V, -40 C, past the 12 mA that the specification states at typical | `signoff sim quad --samples 0` on add70d8 (one varactor pair), outside CI |
 | LO common mode at 0.32 V tank swing | 0.712 V typical, 0.615 V slow_cold, 0.827 V fast_hot | `buffer`, `signoff sim` on bd352b8, outside CI |
 | Mixer baseband level and gate capacitance | 0.3 V, 101.7 fF at 0.22 V peak about 0.71 V | `mixer_gate`, typical, outside CI |
 | Phase error per percent of extra capacitance on the I tank | the lead moves by 0.415 deg per percent | `make skew`, typical, extracted core, sources of 4bbb481 (not run again) |
-| Crossings | swing at least 455.7 mV; tuning_low 2.4059 GHz at slow MOS with fast passives, not met; detector right in all 100 samples; largest terminal voltage 1.584 V | `make crossings` benches on add70d8 (Crossings note) |
+| Crossings | swing at least 433.9 mV; tuning_low 2.425 GHz at slow MOS with fast passives, not met; bands overlap by at least 1.53%; detector right in all 100 samples; largest terminal voltage 1.572 V, and the stress run at slow_hot_low did not settle | `make crossings` on 27c17fd (Crossings note) |
 
-The nominal setting, band code 2 at vtune 0.6 V, runs at 2.42 GHz at typical (2.4205 GHz in `wake`, CI run of 36f54ef). The fixed
-capacitors were enlarged so that the lowest band reaches 2.40 GHz with slow MOS and fast passives,
-which moved it from 2.44 GHz.
+The nominal setting, band code 2 at vtune 0.6 V, runs at @FT@ at typical in `wake`.
 
 ## Set-up and use
 
