@@ -101,7 +101,7 @@ corners do not reach are recorded in the crossings note.
 Results
 -------
 
-Every figure below comes from the CI run of commit @CI@ (``bash .ci/run`` in a clean clone). The
+Every figure below comes from the CI run of commit b612bcf (``bash .ci/run`` in a clean clone). The
 analog rows simulate the whole macro with ``qvco_core`` from its drawn and extracted layout and the
 other blocks from their schematics. "Extracted" in the source column means that, "model" means the
 Verilog-A model, and "gates" means the sequencer's routed netlist.
@@ -135,21 +135,21 @@ Verilog-A model, and "gates" means the sequencer's routed netlist.
      - extracted
    * - Wake-up, release to settled LO with ready
      - at most 1.0 us
-     - @WAKE_T@
-     - @WAKE_S@
-     - @WAKE_F@
+     - 0.3126 us
+     - 0.3127 us
+     - 0.3126 us
      - extracted
    * - LO frequency change from ready to the end of the wake record
      -
-     - @DRIFT_T@
-     - @DRIFT_S@
-     - @DRIFT_F@
+     - +75.6 kHz
+     - +166.6 kHz
+     - +15.4 kHz
      - extracted
    * - I leading Q after wake-up
      - 80 to 100 deg
-     - @LEAD_T@
-     - @LEAD_S@
-     - @LEAD_F@
+     - 90.00 deg
+     - 90.00 deg
+     - 90.00 deg
      - extracted
    * - Power-down current
      - at most 2 uA
@@ -165,9 +165,9 @@ Verilog-A model, and "gates" means the sequencer's routed netlist.
      - extracted
    * - Model against transistors, worst frequency error
      - at most 1%
-     - @M_T@
-     - @M_S@
-     - @M_F@
+     - 0.29%
+     - 0.27%
+     - 0.27%
      - model and extracted
    * - Phase noise at 1 MHz, Leeson part plus narrowband FM
      - at most -112 dBc/Hz (stretch)
@@ -201,15 +201,15 @@ At typical alone:
      - Source
    * - Quadrature phase error, worst of 20 mismatch samples
      - at most 3 deg
-     - @PE@
+     - 1.69 deg
      - extracted
    * - Active current
      - at most 12 mA
-     - @IDD@
+     - 11.62 mA
      - extracted
    * - Nominal frequency, band code 2, vtune 0.6 V
      - 2.40 to 2.48 GHz
-     - @FT@
+     - 2.438 GHz
      - extracted
    * - Supply pushing at the nominal setting, 1.14 and 1.26 V
      - at most 20 MHz/V
@@ -217,7 +217,7 @@ At typical alone:
      - extracted
    * - Tuning gain, largest over smallest between vtune 0.3 and 0.9 V, worst band
      - at most 3
-     - @TG@
+     - 1.18
      - extracted
    * - Sequencer bench failures, reset unknowns
      - 0, 0
@@ -239,7 +239,7 @@ Each tank side carries three varactor sections. A section couples its pmos varac
 through cap_cmim and returns the varactor's gate through 1.3 kohm of rppd to its own
 ground-referenced bias: vss for the first section, and vbvar_low and vbvar_high from ``bias_gen``
 for the other two. The wells sit on vtune, so each section's capacitance rises with vtune, and the
-three turn over at different vtune, which keeps the tuning gain within @TG@ to 1 over 0.3 to 0.9 V
+three turn over at different vtune, which keeps the tuning gain within 1.18 to 1 over 0.3 to 0.9 V
 at typical. vdd no longer reaches the varactors, and two small accumulation pmos on the tank nodes
 take back the pushing of the switch pairs' junctions: 8.29 MHz/V at typical and 9.03 MHz/V at
 fast_hot (``signoff sim pushing`` on 596340b, outside CI).
@@ -251,9 +251,10 @@ record at typical). The bias lines come up with ``bias_en`` and settle within th
 Current
 -------
 
-At typical with both cores running (``quad``, CI run of 36f54ef), the macro draws 11.32 mA from
-vdd, and 10.99 to 11.76 mA over the 20 mismatch samples of the same run. The clamps pour the cores'
-excess current into vdd, so clamping saves no current.
+At typical with both cores running (``quad``, CI run of b612bcf), the macro draws 11.62 mA from vdd,
+and 11.25 to 12.02 mA over the 20 mismatch samples of the same run. One sample passes the
+12 mA that the specification states at typical, and the row judges the typical corner alone. The varactor bias lines take about
+0.33 mA of it. The clamps pour the cores' excess current into vdd, so clamping saves no current.
 
 .. list-table::
    :header-rows: 1
@@ -261,18 +262,16 @@ excess current into vdd, so clamping saves no current.
    * - Condition
      - Current
    * - typical (tt, 1.2 V, 25 C)
-     - 11.32 mA
+     - 11.62 mA
    * - slow_cold (ss, 1.08 V, -40 C)
-     - 10.07 mA (bd352b8)
+     - 10.41 mA
    * - fast_hot (ff, 1.32 V, 85 C)
-     - 12.02 mA (bd352b8)
+     - 12.72 mA
    * - ff, 1.32 V, -40 C, the largest over the specification's range
-     - 13.08 mA
+     - 13.38 mA
 
-The last three come from ``signoff sim quad --samples 0`` outside CI, on bd352b8 for slow_cold and
-fast_hot and on add70d8 for ff, 1.32 V, -40 C. The 12 mA limit is stated at typical, where the
-margin is 0.68 mA. In power-down the macro draws 0.591 uA at fast_hot (CI run of 36f54ef),
-against 0.360 uA before the clamp took its shift current from the beta multiplier (bd352b8).
+The last three come from ``signoff sim quad --samples 0`` on b612bcf, outside CI. The 12 mA limit
+is stated at typical. In power-down the macro draws 0.707 uA at fast_hot (CI run of b612bcf).
 
 Device ratings
 --------------
@@ -284,9 +283,10 @@ Both rise with temperature, so the shift grows from about 0.13 V at -40 C, where
 most current to spare, to 0.27 V at 85 C, where the lowest band has the least. The clamp gate is held
 at vdd until ``core_en`` so that the clamps do not load the tank while it grows from its seed.
 The largest terminal voltage of the sg13_lv devices on and around the tanks, from power-on to
-steady state at band code 0 and vtune 1.0 V (``stress``, CI run of 36f54ef), is 1.585 V at
-fast_hot and 1.554 to 1.561 V at 1.32 V and -40 C at each corner's process, and the kit's own
-check prints no excess. The LO common mode is 0.71 V at typical (0.61 V at slow_cold, 0.83 V at
+steady state at band code 0 and vtune 1.0 V (``stress``, CI run of b612bcf), is 1.569 V at
+fast_hot and 1.540 to 1.547 V at 1.32 V and -40 C at each corner's process, and the kit's own
+check prints no excess. The varactor gates sit at their line's level and swing by a fraction of
+the tank, and their wells sit on vtune. The LO common mode is 0.71 V at typical (0.61 V at slow_cold, 0.83 V at
 fast_hot; ``buffer`` at 0.32 V tank swing, outside CI), and the bench mixer's baseband sits at
 0.3 V.
 
@@ -299,13 +299,13 @@ Area
    * - Part
      - Area
    * - ``qvco_core`` as drawn
-     - 48396 um2 (143.7 x 331.6 um)
+     - 47638 um2 (143.7 x 331.6 um)
    * - ``sasqlo_seq`` after the OpenROAD flow
      - 1669 um2 of cells in a 4768 um2 core (105.8 x 105.8 um die)
    * - Tank clamps, estimate
      - about 600 um2
    * - Whole macro, estimate
-     - about 0.18 mm2
+     - about 0.20 mm2
 
 The whole-macro figure is an estimate, not a drawing. It adds to the two drawn parts two tank
 inductors of 4.0 nH differential taken as 250 x 250 um each, the four 60 x 60 um decoupling
@@ -318,7 +318,9 @@ Curves
 
 Frequency and tuning gain against ``vtune`` for each band. The lines are the Verilog-A model with
 each corner's fit. The dots are the transistor macro: at the band edges (``tune``) above, and the
-gains between the five points of ``tuning_gain`` at typical below.
+gains between the five points of ``tuning_gain`` at typical below. The model's single tanh bends its gain
+more than the three sections do, so its gain curves show a peak that the transistor gains lack,
+while its frequency stays within 0.29% of the macro at the check points.
 
 .. image:: datasheet_wakeup.png
 

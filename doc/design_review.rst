@@ -197,10 +197,10 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        of ``bias_en_b`` drove the start-up sense node of ``bias_gen`` 0.33 V below ground at
        1.32 V, which the same bench found, and a 13.5 fF capacitor now holds it.
      - ``stress`` (rows terminal_volts at every corner, terminal_volts_cold_high at 1.32 V and
-       -40 C, terminal_excess for the kit's own printout). CI run of 36f54ef: 1.585 V at fast_hot, 1.554 to
-       1.561 V at 1.32 V and -40 C, no excess printed. Crossing benches on add70d8: at most
-       1.584 V (slow process, fast passives, 1.32 V, -40 C), and the swing at least 455.7 mV at
-       every crossing (Crossings note)
+       -40 C, terminal_excess for the kit's own printout). CI run of b612bcf: 1.569 V at fast_hot,
+       1.540 to 1.547 V at 1.32 V and -40 C, no excess printed. Crossing benches on 27c17fd: at
+       most 1.572 V (slow process, fast passives, 1.32 V, -40 C), the swing at least 433.9 mV, and
+       the run at slow_hot_low did not settle (Crossings note; pending)
    * - 19
      - With ``pd`` high and ``clk_ref`` running the routed sequencer draws about 20 uA, which
        ``pd`` leaves out.
@@ -218,7 +218,7 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        the switch pairs' junction pushing. The model fits its varactor against vtune alone.
      - ``pushing`` (row supply_pushing, the macro at 1.14 and 1.26 V in one deck) and ``tuning_gain``
        (row tuning_gain_spread, five vtune points a band in one record), both at typical; ``tune``
-       at every corner (rows tuning_low, tuning_high); ``model`` (row model_frequency). @R20@
+       at every corner (rows tuning_low, tuning_high); ``model`` (row model_frequency). CI run of b612bcf: supply pushing 8.29 MHz/V, tuning gain within 1.18 to 1 in every band, the span from 2.214 to 2.360 GHz at its low edge and 2.674 to 2.770 GHz at its high edge over the corners, the model within 0.29%.
    * - 21
      - The bench mixer held its switches at vdd/2 while the LO common mode sat near vdd - 0.44 V,
        so the switches never conducted and presented 99 fF instead of a switching mixer's load.
@@ -228,8 +228,8 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        the gate current at 0.22 V peak about the 0.71 V LO common mode. The buffer inputs are
        AC-coupled, biased from their own replica, and the buffer gain makes up the smaller tank.
      - ``mixer_gate`` (typical, outside CI); ``tune`` and ``quad`` on that load, rows swing
-       (572.9 mV worst, fast_hot) and phase_error (2.02 deg worst of 20 samples), CI run of
-       36f54ef. The swing is at least 455.7 mV at every crossing (Crossings note, add70d8)
+       (547.5 mV worst, slow_cold) and phase_error (1.69 deg worst of 20 samples), CI run of b612bcf.
+       The swing is at least 433.9 mV at every crossing (Crossings note, 27c17fd)
    * - 22
      - ``ready`` is counted in reference cycles, so a late ``amp_ok`` does not show until it loses
        a whole cycle.
@@ -241,8 +241,8 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        -40 C.
      - minor
      - The datasheet gives the largest current over the range beside the typical row.
-     - ``quad`` at ff, 1.32 V, -40 C: 13.08 mA (``signoff sim`` on add70d8, outside CI), beside
-       11.32 mA at typical (row active_current, CI run of 36f54ef) in the datasheet
+     - ``quad`` at ff, 1.32 V, -40 C: 13.38 mA (``signoff sim`` on b612bcf, outside CI), beside
+       11.62 mA at typical (row active_current, CI run of b612bcf) in the datasheet
    * - 24
      - The phase-noise estimate rests on one tank's Q, the devices' own flicker corner and a
        balanced operating point, and says nothing of the switched-bias tail.
@@ -251,7 +251,7 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        vtune and each varactor section, each from its measured pushing and noise density, and
        prints every part. A section is pushed by a current into its four gates and read at their
        mean, which carries its bias line's noise and a quarter of each gate resistor's.
-     - row phase_noise (stretch). @R24@
+     - row phase_noise (stretch). CI run of b612bcf: -100.3 dBc/Hz at typical, Leeson part -108.9, core bias line -101.0, tails -121.0, vtune -123.1, varactor sections -122.2; -100.9 to -100.3 over the corners.
    * - 25
      - Tail-current noise is common mode at the balanced point, so the Leeson part cannot see it,
        yet it moves the frequency (about -106 dBc/Hz at 1 MHz from the core bias line).
@@ -260,7 +260,7 @@ A clamp on the tank nodes was added to the architecture for finding 18.
        which brings the tail term from -113.8 to -121.0 dBc/Hz at typical (``signoff sim pn``,
        schematic before and extracted core after). A filtered core bias line is not merged
        (design failures, quieter core bias and the buffer current under mismatch).
-     - ``pn``. @R25@ Open (pending: core_bias_quieting)
+     - ``pn``. CI run of b612bcf: tails -121.0 dBc/Hz and core bias line -101.0 dBc/Hz at typical. Open (pending: core_bias_quieting)
 
 The single-tank seed floors once carried ``out_of_reach`` with three recorded attempts (design
 failures, envelope dips with skewed seeds). With the core redrawn for the AC-coupled tuning array

@@ -45,19 +45,19 @@ and bank capacitors, each with its varactor and gate feed outboard of its MIM, a
 vbvar_high run as buses beside vtune. Its inner nets (switch sources, tails, tail gates, bank
 nodes, inverter outputs and varactor gates) carry labels named by their schematic path, so the
 `stress` and `pn` benches read them on the extraction. Its figures come from
-`signoff run signoff/qvco_core.toml` in the CI run of commit @CI@, and the tank capacitances from
+`signoff run signoff/qvco_core.toml` in the CI run of commit b612bcf, and the tank capacitances from
 `tools/tank_caps.py` on that extraction:
 
 | Figure | Value |
 |---|---|
-| Area | 48396 um2 (signoff's figure; the GDS spans 143.7 x 331.6 um), 25938 um2 before the varactor sections |
+| Area | 47638 um2 (143.7 x 331.6 um), 25938 um2 before the varactor sections |
 | DRC (kit's KLayout deck), LVS (netgen) | no error, LVS match |
 | Tank-node wiring capacitance, ip, in, qp, qn | 75.80, 76.15, 76.14, 75.83 fF |
 | I against Q, p against n | 0.34 fF, 0.35 fF |
 | Varactor gate nodes, each of the twelve | 29.91 to 30.06 fF (summed from the same extraction) |
 | Planted faults | the open switch gate jumper (lvs) and the swapped Q coupling (core_quadrature) are both caught |
 
-Figures of the whole macro, from the CI run of commit @CI@ (`bash .ci/run` in a clean clone
+Figures of the whole macro, from the CI run of commit b612bcf (`bash .ci/run` in a clean clone
 with an empty HOME). "Worst" is over the corners or samples that the row covers. The source is the
 extracted core.
 
@@ -67,15 +67,15 @@ extracted core.
 | tuning_high | at least 2.48 GHz | 2.674 GHz (slow_cold) | 2.674 to 2.770 | `tune`, all corners |
 | swing | at least 400 mV | 547.5 mV (slow_cold) | 547.5 to 564.1 | `tune`, all corners |
 | supply_pushing | at most 20 MHz/V | 8.29 MHz/V | | `pushing`, typical |
-| tuning_gain_spread | at most 3 | @TG@ | | `tuning_gain`, typical |
-| wakeup | at most 1.0 us | @WAKE@ | | `wake`, all corners |
-| phase_error | at most 3 deg | @PE@ | | `quad`, typical, 20 samples |
-| active_current | at most 12 mA | @IDD@ | | `quad`, typical |
+| tuning_gain_spread | at most 3 | 1.18 (band 3) | 1.14 to 1.18 over the bands | `tuning_gain`, typical |
+| wakeup | at most 1.0 us | 0.3127 us (slow_cold) | 0.3126 to 0.3127 | `wake`, all corners |
+| phase_error | at most 3 deg | 1.69 deg | 0.01 to 1.69 over 20 samples | `quad`, typical, 20 samples |
+| active_current | at most 12 mA | 11.62 mA | 11.25 to 12.02 over 20 samples, which the row does not judge | `quad`, typical |
 | powerdown_current | at most 2 uA | 0.71 uA | | `pd`, fast_hot |
-| function | 80 to 100 deg | @FUNC@ | | `wake`, all corners |
-| function_typical | 2.40 to 2.48 GHz | @FT@ | | `wake`, typical |
+| function | 80 to 100 deg | 90.00 deg | 90.001 to 90.002 | `wake`, all corners |
+| function_typical | 2.40 to 2.48 GHz | 2.438 GHz | | `wake`, typical |
 | bias_startup | at most 100 ns | 86.8 ns (slow_cold) | 53.9 to 86.8 | `bias`, all corners |
-| model_frequency (model against extracted macro) | at most 1% | @MODEL@ | | `model`, all corners |
+| model_frequency (model against extracted macro) | at most 1% | 0.29% (typical) | 0.27 to 0.29 | `model`, all corners |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | `logic` |
 | flow_routed, flow_setup, flow_hold | 0 violations, at least 0 ns | 0, 29.54 and 0.126 ns | | `flow` |
 | phase_noise (stretch, Leeson part plus narrowband FM) | at most -112 dBc/Hz | -100.3 dBc/Hz (slow_cold), not met | -100.9 to -100.3 (Leeson part -108.9 to -108.2) | `pn`, all corners |
@@ -88,33 +88,37 @@ extracted core.
 | detector_off_mismatch | at least 0 mV | 184.9 mV | 184.9 to 222.0 over 20 samples | `detector_margin`, typical |
 | bias_buffer_mismatch | 2.28 to 2.79 mA | 2.298 mA | 2.298 to 2.738 | `bias_currents`, typical |
 | bias_core_mismatch | 2.34 to 2.86 mA | 2.716 mA | 2.530 to 2.716 | `bias_currents`, typical |
-| wake_seed_floor (both tanks) | at least 0.5 mV | @WSF@ | | `wake`, all corners |
-| wake_seed_floor_i, _q | at least 0.5 mV | @WSFIQ@ | | `wake`, all corners |
+| wake_seed_floor (both tanks) | at least 0.5 mV | 2.15 mV (slow_cold) | 2.15 to 3.15 | `wake`, all corners |
+| wake_seed_floor_i, _q | at least 0.5 mV | 0.666 mV (I, slow_cold) | 0.666 to 4.86 | `wake`, all corners |
 | rotation_seed_floor_inverted, _early, _late (both tanks) | at least 0.5 mV | 0.503 mV (late, slow_cold) | 0.503 to 2.62 | `rotation`, all corners |
 | single-tank seed floors of `rotation` | at least 0.5 mV | 0.534 mV (I, inverted, fast_hot) | 0.534 to 4.39 | `rotation`, all corners |
 
 That run ended SIGNOFF PASS for both `qvco_core` and `sasqlo`, and every planted fault was caught.
 The single-tank seed floor `rotation_seed_floor_i_inverted`, which carried `out_of_reach` before
 (three recorded attempts in `doc/attempts/`), is met with the redrawn core. The benches summed to
-@CPU@ CPU-minutes (`tools/bench_times.py` in the CI log) and the run took @WALL@ minutes on 8 cores,
-over the 150 CPU-minutes and 30 minutes that the budget allows: the core with three varactor
-sections a side simulates about 40% slower than before, and the wake record must reach 1.2 us.
+179.4 CPU-minutes (`tools/bench_times.py` in the CI log) and the run took 38.5 minutes on 8 cores
+that no other job shared. Both are over the 150 CPU-minutes and 30 minutes of the budget. A bench
+on the redrawn core runs about 40% longer than on the old one (`rotation` 190 to 270 s a corner,
+`model` 250 to 350 s, CI runs of 33ac41a and b612bcf), and `wake` alone takes 53 CPU-minutes,
+because its row reads the settled amplitude from 1.1 to 1.2 us with an 8 ps step. The records of
+`tune`, `quad` and the model's core decks were shortened and `quad` and `tuning_gain` take 8 ps
+steps, which was not enough.
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
 | Supply pushing at fast_hot, 1.26 and 1.32 V | 9.03 MHz/V | `signoff sim pushing` on 596340b (8.3 kohm varactor gate feeds, 21 kohm tail-gate feeds), outside CI |
-| Tuning gain at typical, least and greatest over the bands | @GAINS@ | `tuning_gain`, CI run of @CI@ |
-| LO drift from `ready` to the end of the wake record | @DRIFT@ | `wake`, CI run of @CI@ |
-| Phase-noise parts at typical | Leeson -108.9, core bias line -101.0, tails -121.0, vtune -123.1, varactor sections -122.2 dBc/Hz | `pn`, CI run of 52fb7b7 |
+| Tuning gain at typical, least and greatest over the bands | 176 to 284 MHz/V, within 1.14 to 1.18 to 1 in each band | `tuning_gain`, CI run of b612bcf |
+| LO drift from `ready` to the end of the wake record | +75.6 kHz at typical, +166.6 kHz at slow_cold, +15.4 kHz at fast_hot | `wake`, CI run of b612bcf |
+| Phase-noise parts at typical | Leeson -108.9, core bias line -101.0, tails -121.0, vtune -123.1, varactor sections -122.2 dBc/Hz | `pn`, CI run of b612bcf |
 | Largest active current over the range | 13.08 mA at ff, 1.32 V, -40 C, past the 12 mA that the specification states at typical | `signoff sim quad --samples 0` on add70d8 (one varactor pair), outside CI |
 | LO common mode at 0.32 V tank swing | 0.712 V typical, 0.615 V slow_cold, 0.827 V fast_hot | `buffer`, `signoff sim` on bd352b8, outside CI |
 | Mixer baseband level and gate capacitance | 0.3 V, 101.7 fF at 0.22 V peak about 0.71 V | `mixer_gate`, typical, outside CI |
 | Phase error per percent of extra capacitance on the I tank | the lead moves by 0.415 deg per percent | `make skew`, typical, extracted core, sources of 4bbb481 (not run again) |
 | Crossings | swing at least 433.9 mV; tuning_low 2.425 GHz at slow MOS with fast passives, not met; bands overlap by at least 1.53%; detector right in all 100 samples; largest terminal voltage 1.572 V, and the stress run at slow_hot_low did not settle | `make crossings` on 27c17fd (Crossings note) |
 
-The nominal setting, band code 2 at vtune 0.6 V, runs at @FT@ at typical in `wake`.
+The nominal setting, band code 2 at vtune 0.6 V, runs at 2.438 GHz at typical in `wake`.
 
 ## Set-up and use
 
