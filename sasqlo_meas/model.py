@@ -17,6 +17,7 @@ CORE_POINTS = [(0, 0.2), (0, 0.6), (0, 1.0), (3, 0.2), (3, 0.6), (3, 1.0)]
 CHECK_POINTS = [(1, 0.4), (2, 0.8)]
 SEED_VOLTS = 1e-3
 GROWN_SHARE = 0.9
+RECORD_NS = 60                   # every core, macro and model record
 
 
 def emit(name, value):
@@ -157,7 +158,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save ip in qp qn lo_ip lo_in lo_qp lo_qn
-tran 5p 60n 0 5p
+tran 5p {RECORD_NS}n 0 5p
 wrdata {record} v(ip) v(in) v(qp) v(qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 .endc
 .end
@@ -242,7 +243,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save xdut.ip xdut.in xdut.qp xdut.qn lo_ip lo_in lo_qp lo_qn
-tran 5p 60n 0 5p
+tran 5p {RECORD_NS}n 0 5p
 wrdata {record} v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 .endc
 .end
@@ -271,7 +272,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-tran 5p 60n 0 5p
+tran 5p {RECORD_NS}n 0 5p
 wrdata {record} v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 .endc
 .end
