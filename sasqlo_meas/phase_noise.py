@@ -540,7 +540,7 @@ def main():
         print(f"pn: {error}", file=sys.stderr)
         return 1
 
-    emit("leeson_dbc_hz", estimate)
+    emit("estimate_dbc_hz", estimate)
     emit("leeson_part_dbc_hz", leeson)
     for term, level in terms.items():
         emit(f"fm_{term}_dbc_hz", level)
