@@ -139,7 +139,8 @@ Verilog-A model, and "gates" means the sequencer's routed netlist.
      - 0.3127 us
      - 0.3126 us
      - extracted
-   * - LO frequency change from ready to the end of the wake record
+   * - LO frequency change from ready to the end of the wake record, release 74 ns after the
+       supply ramp
      -
      - +75.6 kHz
      - +166.6 kHz
@@ -151,13 +152,13 @@ Verilog-A model, and "gates" means the sequencer's routed netlist.
      - 90.00 deg
      - 90.00 deg
      - extracted
-   * - Power-down current
+   * - Power-down current, analog blocks alone, ``clk_ref`` stopped
      - at most 2 uA
      - not run (fast_hot row)
      - not run (fast_hot row)
      - 0.707 uA
      - extracted
-   * - Bias start-up
+   * - Bias start-up (reference current)
      - at most 100 ns
      - 65.4 ns
      - 86.8 ns
@@ -175,6 +176,12 @@ Verilog-A model, and "gates" means the sequencer's routed netlist.
      - -100.3 dBc/Hz
      - -100.9 dBc/Hz
      - extracted, estimate
+
+The ``wake`` bench ramps the supply up with ``pd`` high and releases ``pd`` 74 ns after the ramp,
+while the switch nodes of the off bank bit still hold charge coupled from the tanks. After a long
+power-down the LO moves much further after ``ready`` than these figures (Tuning). The power-down
+figure is that of the analog blocks alone, and the macro with ``clk_ref`` running fails the row
+(Current).
 
 The phase-noise figure is a Leeson estimate from the tank's loaded Q, the swing and the device
 noise of a .noise run at the balanced operating point, because ngspice has no periodic noise
@@ -241,12 +248,15 @@ ground-referenced bias: vss for the first section, and vbvar_low and vbvar_high 
 for the other two. The wells sit on vtune, so each section's capacitance rises with vtune, and the
 three turn over at different vtune, which keeps the tuning gain within 1.18 to 1 over 0.3 to 0.9 V
 at typical. vdd no longer reaches the varactors, and two small accumulation pmos on the tank nodes
-take back the pushing of the switch pairs' junctions: 8.29 MHz/V at typical and 9.03 MHz/V at
-fast_hot (``signoff sim pushing`` on 596340b, outside CI).
+take back the pushing of the switch pairs' junctions: 8.29 MHz/V at typical. The pushing at
+slow_cold and fast_hot has not been measured on this circuit.
 
 The vtune pin sees the varactors' full capacitance, so through the 1 kohm source of the operating
 conditions the frequency follows a vtune step with a time constant near 8 ns (``tuning_gain``
 record at typical). The bias lines come up with ``bias_en`` and settle within the bias start-up.
+After a long power-down ``vb_core`` settles later, because it first charges the switch nodes of
+the off bank bit through the band inverter and the 21 kohm feeds, and it keeps rising after
+``ready``, taking the core current and the frequency with it.
 
 Current
 -------
@@ -271,7 +281,13 @@ and 11.25 to 12.02 mA over the 20 mismatch samples of the same run. One sample p
      - 13.38 mA
 
 The last three come from ``signoff sim quad --samples 0`` on b612bcf, outside CI. The 12 mA limit
-is stated at typical. In power-down the macro draws 0.707 uA at fast_hot (CI run of b612bcf).
+is stated at typical.
+
+In power-down the analog blocks draw 0.707 uA at fast_hot (``pd``, CI run of b612bcf), a figure
+without the sequencer and with ``clk_ref`` stopped. A wake-up in under 1 us needs ``clk_ref``
+running while the radio sleeps, and the sequencer has no clock gate, so its flops keep toggling in
+power-down and the macro then draws more than the 2 uA limit. The power-down row fails in that
+use.
 
 Device ratings
 --------------

@@ -266,3 +266,87 @@ The single-tank seed floors once carried ``out_of_reach`` with three recorded at
 failures, envelope dips with skewed seeds). With the core redrawn for the AC-coupled tuning array
 every one of them is met, so none carries it now. The RMS rows hold finding 11 of the second round
 (12 above).
+
+Fourth and fifth rounds
+-----------------------
+
+Runs on a copy of the macro with the ground-referenced tuning and the clamp (fourth round), and a
+reading of the plan revised after them (fifth round), added findings 26 to 36, which keep the
+numbers of their record. None of their fixes is built yet. Each stands as an open item of the
+pending list, and the bench named in the last column is the one planned to cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The clamp's threshold follows vdd, so it conducts at every supply, takes about a third of
+       the tank swing and loads the tank Q from 8.5 to 6.6 at typical.
+     - serious
+     - The limiter gate is referenced to ground from ``bias_gen``, so it conducts only near 1.32 V.
+     - open (pending: ground_referenced_limiter); limiter-current rows, ``stress``
+   * - 27
+     - ``pn`` takes its Q from the tank with the cores held off and has no term for the clamp gate.
+     - serious
+     - The Leeson part takes the running tank's Q, and the FM terms cover every node that sets the
+       frequency. The stretch row reads ``pn.estimate_dbc_hz``, which ``pn`` now prints.
+     - open (pending: pn_running_tank); row phase_noise (stretch)
+   * - 28
+     - The core bias line's flicker is the largest FM term, and filtering it tipped
+       bias_buffer_mismatch, which stands about two sigma from its limit.
+     - serious
+     - The core bias line is filtered in a branch of its own, and the buffer mirror gains area
+       until its row stands three sigma inside its limits.
+     - open (pending: core_bias_quieting, bias_mismatch_sigma); ``bias_currents``, ``pn``, ``wake``
+   * - 29
+     - Four bands spanning 19.6% leave the lowest band at 2.425 GHz with slow MOS and fast
+       passives.
+     - serious
+     - A third band bit gives eight bands over about 2.20 to 2.70 GHz at typical.
+     - open (pending: third_band_bit, crossing_tuning_low); ``tune``, ``make crossings``
+   * - 30
+     - The tuning-gain and pushing rows run at typical alone, in steps too coarse to see the gain
+       collapse near vtune 0.2 V at slow_cold.
+     - serious
+     - Both are held at the three corners, the gain in 0.1 V steps over 0.3 to 0.9 V and 0.2 to
+       1.0 V.
+     - open (pending: tuning_gain_corners, pushing_corners)
+   * - 31
+     - The frequency depends on the time step, 0.57% low at 8 ps against 2 ps.
+     - minor
+     - Frequency benches use a step at which halving it moves the frequency by less than 0.1%,
+       shown by a recorded convergence run.
+     - open (pending: step_convergence)
+   * - 32
+     - With ``clk_ref`` running there is no room in 2 uA for a latch-based clock gate.
+     - serious
+     - A three-part budget at fast_hot and a clock gate with no latch on the running clock.
+     - open (pending: powerdown_with_clock); ``pd``, the ``logic`` bench
+   * - 33
+     - A limiter with a fixed threshold cannot both rest at typical and hold 1.6 V at 1.32 V and
+       -40 C.
+     - serious
+     - The core current follows the tank's loss and stays flat with supply, so the limiter trims
+       only near 1.32 V.
+     - open (pending: amplitude_at_source); ``stress``, pushing rows
+   * - 34
+     - A limiter gate filtered for its FM term cannot settle within the wake-up.
+     - serious
+     - The limiter reference comes up with ``bias_en``, its filter bypassed until ``ready``, and
+       has no ``core_en`` hold.
+     - open (pending: ground_referenced_limiter); ``stress``, ``wake``
+   * - 35
+     - The bench budget cannot be cut before the time steps converge.
+     - serious
+     - The convergence rule and the budget are set together with the eight bands.
+     - open (pending: step_convergence, bench_budget); the CI log's bench times
+   * - 36
+     - Eight bands with a varactor range of 1.25 band0 steps overlap by only 0.5 to 0.8%.
+     - serious
+     - Each band's varactor range is about one and a half band0 steps.
+     - open (pending: third_band_bit); ``tune`` printing each overlap

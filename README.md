@@ -71,7 +71,7 @@ extracted core.
 | wakeup | at most 1.0 us | 0.3127 us (slow_cold) | 0.3126 to 0.3127 | `wake`, all corners |
 | phase_error | at most 3 deg | 1.69 deg | 0.01 to 1.69 over 20 samples | `quad`, typical, 20 samples |
 | active_current | at most 12 mA | 11.62 mA | 11.25 to 12.02 over 20 samples, which the row does not judge | `quad`, typical |
-| powerdown_current | at most 2 uA | 0.71 uA | | `pd`, fast_hot |
+| powerdown_current | at most 2 uA | 0.71 uA, analog blocks alone | not met with `clk_ref` running: the sequencer has no clock gate and draws more than 2 uA | `pd`, fast_hot, without the sequencer or `clk_ref` |
 | function | 80 to 100 deg | 90.00 deg | 90.001 to 90.002 | `wake`, all corners |
 | function_typical | 2.40 to 2.48 GHz | 2.438 GHz | | `wake`, typical |
 | bias_startup | at most 100 ns | 86.8 ns (slow_cold) | 53.9 to 86.8 | `bias`, all corners |
@@ -108,9 +108,8 @@ Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Supply pushing at fast_hot, 1.26 and 1.32 V | 9.03 MHz/V | `signoff sim pushing` on 596340b (8.3 kohm varactor gate feeds, 21 kohm tail-gate feeds), outside CI |
 | Tuning gain at typical, least and greatest over the bands | 176 to 284 MHz/V, within 1.14 to 1.18 to 1 in each band | `tuning_gain`, CI run of b612bcf |
-| LO drift from `ready` to the end of the wake record | +75.6 kHz at typical, +166.6 kHz at slow_cold, +15.4 kHz at fast_hot | `wake`, CI run of b612bcf |
+| LO drift from `ready` to the end of the wake record, release 74 ns after the supply ramp | +75.6 kHz at typical, +166.6 kHz at slow_cold, +15.4 kHz at fast_hot. After a long power-down the LO moves much further, because `vb_core` first charges the off bank bit's switch nodes | `wake`, CI run of b612bcf |
 | Phase-noise parts at typical | Leeson -108.9, core bias line -101.0, tails -121.0, vtune -123.1, varactor sections -122.2 dBc/Hz | `pn`, CI run of b612bcf |
 | Largest active current over the range | 13.08 mA at ff, 1.32 V, -40 C, past the 12 mA that the specification states at typical | `signoff sim quad --samples 0` on add70d8 (one varactor pair), outside CI |
 | LO common mode at 0.32 V tank swing | 0.712 V typical, 0.615 V slow_cold, 0.827 V fast_hot | `buffer`, `signoff sim` on bd352b8, outside CI |
