@@ -101,7 +101,8 @@ corners do not reach are recorded in the crossings note.
 Results
 -------
 
-Every figure below comes from the CI run of commit b612bcf (``bash .ci/run`` in a clean clone). The
+Every figure below comes from the CI run of commit b612bcf (``bash .ci/run`` in a clean clone),
+except the LO frequency change after ready, which comes from the CI run of 541592a. The
 analog rows simulate the whole macro with ``qvco_core`` from its drawn and extracted layout and the
 other blocks from their schematics. "Extracted" in the source column means that, "model" means the
 Verilog-A model, and "gates" means the sequencer's routed netlist.
@@ -143,9 +144,9 @@ Verilog-A model, and "gates" means the sequencer's routed netlist.
        supply ramp
      -
      - +75.6 kHz
-     - +166.6 kHz
+     - +181.1 kHz
      - +15.4 kHz
-     - extracted
+     - extracted, CI run of 541592a
    * - I leading Q after wake-up
      - 80 to 100 deg
      - 90.00 deg

@@ -95,11 +95,12 @@ extracted core.
 
 That run ended SIGNOFF PASS for both `qvco_core` and `sasqlo`, and every planted fault was caught.
 The single-tank seed floor `rotation_seed_floor_i_inverted`, which carried `out_of_reach` before
-(three recorded attempts in `doc/attempts/`), is met with the redrawn core. The benches summed to
-179.4 CPU-minutes (`tools/bench_times.py` in the CI log) and the run took 38.5 minutes on 8 cores
-that no other job shared. Both are over the 150 CPU-minutes and 30 minutes of the budget. A bench
-on the redrawn core runs about 40% longer than on the old one (`rotation` 190 to 270 s a corner,
-`model` 250 to 350 s, CI runs of 33ac41a and b612bcf), and `wake` alone takes 53 CPU-minutes,
+(three recorded attempts in `doc/attempts/`), is met with the redrawn core. In the CI run of
+541592a, whose benches are those of b612bcf, the benches summed to 168.9 CPU-minutes
+(`tools/bench_times.py` in the CI log) and the run took 36.4 minutes on 8 cores that no other job
+shared. Both are over the 150 CPU-minutes and 30 minutes of the budget. A bench on the redrawn core
+runs about 40% longer than on the old one (`rotation` 190 to 270 s a corner, `model` 250 to 350 s,
+CI runs of 33ac41a and b612bcf), and `wake` alone takes 50.1 CPU-minutes in the run of 541592a,
 because its row reads the settled amplitude from 1.1 to 1.2 us with an 8 ps step. The records of
 `tune`, `quad` and the model's core decks were shortened and `quad` and `tuning_gain` take 8 ps
 steps, which was not enough.
@@ -109,7 +110,7 @@ Other figures:
 | Figure | Value | Run |
 |---|---|---|
 | Tuning gain at typical, least and greatest over the bands | 176 to 284 MHz/V, within 1.14 to 1.18 to 1 in each band | `tuning_gain`, CI run of b612bcf |
-| LO drift from `ready` to the end of the wake record, release 74 ns after the supply ramp | +75.6 kHz at typical, +166.6 kHz at slow_cold, +15.4 kHz at fast_hot. After a long power-down the LO moves much further, because `vb_core` first charges the off bank bit's switch nodes | `wake`, CI run of b612bcf |
+| LO drift from `ready` to the end of the wake record, release 74 ns after the supply ramp | +75.6 kHz at typical, +181.1 kHz at slow_cold, +15.4 kHz at fast_hot. After a long power-down the LO moves much further, because `vb_core` first charges the off bank bit's switch nodes | `wake`, CI run of 541592a |
 | Phase-noise parts at typical | Leeson -108.9, core bias line -101.0, tails -121.0, vtune -123.1, varactor sections -122.2 dBc/Hz | `pn`, CI run of b612bcf |
 | Largest active current over the range | 13.08 mA at ff, 1.32 V, -40 C, past the 12 mA that the specification states at typical | `signoff sim quad --samples 0` on add70d8 (one varactor pair), outside CI |
 | LO common mode at 0.32 V tank swing | 0.712 V typical, 0.615 V slow_cold, 0.827 V fast_hot | `buffer`, `signoff sim` on bd352b8, outside CI |
